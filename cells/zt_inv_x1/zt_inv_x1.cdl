@@ -1,0 +1,5 @@
+* zt_inv_x1: inverter, drive 1. Hand-written schematic.
+.SUBCKT zt_inv_x1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=0.97u l=0.13u
+.ENDS

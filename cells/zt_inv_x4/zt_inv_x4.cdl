@@ -1,0 +1,11 @@
+* zt_inv_x4: inverter, drive 4 (four fingers). Hand-written schematic.
+.SUBCKT zt_inv_x4 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN2 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN3 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=0.97u l=0.13u
+MP1 Y A VDD VDD sg13_lv_pmos w=0.97u l=0.13u
+MP2 Y A VDD VDD sg13_lv_pmos w=0.97u l=0.13u
+MP3 Y A VDD VDD sg13_lv_pmos w=0.97u l=0.13u
+.ENDS

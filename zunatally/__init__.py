@@ -1,0 +1,1 @@
+"""zuna-tally: radiation-hardened NORA counter cells on IHP SG13G2."""

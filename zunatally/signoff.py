@@ -1,0 +1,193 @@
+"""Admission gate for every cell: kit DRC (--no_density) on each cell and on
+the abutment array, kit LVS (deep) against the hand-written schematic, and
+for cells without devices a stated geometric check. Runs in parallel, shows
+progress, caches results by content hash, ends with a table and writes
+reports/signoff.md.
+
+usage: python -m zunatally.signoff [-j N] [--no-report] [cell ...]
+"""
+import argparse
+import hashlib
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import build, kit, kitcells, library, rules
+from .checks import array, drc, lvs, pins
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CACHE = BUILD / "cache"
+
+
+def sha(*paths, extra=""):
+    h = hashlib.sha256(extra.encode())
+    for p in paths:
+        h.update(Path(p).read_bytes())
+    return h.hexdigest()
+
+
+def cached(key_name, key, fn):
+    CACHE.mkdir(parents=True, exist_ok=True)
+    f = CACHE / f"{key_name}.json"
+    if f.exists():
+        d = json.loads(f.read_text())
+        if d.get("key") == key:
+            d["result"]["cached"] = True
+            return d["result"]
+    r = fn()
+    f.write_text(json.dumps({"key": key, "result": r}))
+    r["cached"] = False
+    return r
+
+
+def schematic(cell):
+    return ROOT / "cells" / cell / f"{cell}.cdl"
+
+
+def has_devices(cdl):
+    return any(l[:1].upper() in "MX" for l in Path(cdl).read_text().splitlines()
+               if l.strip() and not l.startswith("*") and not l.startswith("."))
+
+
+def fill_check(gds, cell, r):
+    """Cells without devices (LVS purges them): no GatPoly, no Cont on poly,
+    both rails across the full width on Metal1."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    dbu = ly.dbu
+    poly = kdb.Region(c.begin_shapes_rec(ly.layer(5, 0)))
+    m1 = kdb.Region(c.begin_shapes_rec(ly.layer(8, 0))).merged()
+    prb = c.dbbox_per_layer(ly.layer(189, 0))
+    h, hr = r["template.row_height"], r["template.rail_width"] / 2
+    problems = []
+    if not poly.is_empty():
+        problems.append("GatPoly present")
+    for name, y in (("VSS", 0.0), ("VDD", h)):
+        rail = kdb.Region(kdb.DBox(prb.left, y - hr, prb.right, y + hr).to_itype(dbu))
+        if not (rail - m1).is_empty():
+            problems.append(f"{name} rail not continuous on Metal1")
+    return {"ok": not problems, "verdict": "no devices" if not problems else "; ".join(problems)}
+
+
+def pin_result(gds, cell, r):
+    probs = pins.check(gds, cell, library.get(cell).ports, r)
+    return {"ok": not probs, "verdict": "on grid" if not probs else "; ".join(probs)}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("-j", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--no-report", action="store_true")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    try:
+        r = rules.load()
+        kit.drc_script(), kit.lvs_script(), kit.kit_python()
+        names = a.cells or library.names()
+        for n in names:
+            library.get(n)
+    except (rules.RuleError, kit.KitError, library.UnknownCell) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    for n in names:
+        if not schematic(n).is_file():
+            print(f"error: {schematic(n)}: hand-written schematic missing for {n}", file=sys.stderr)
+            return 2
+    rc = build.main(names if a.cells else [])
+    if rc:
+        return rc
+    gdsdir = BUILD / "gds"
+    tasks = []
+    for n in names:
+        g = gdsdir / f"{n}.gds"
+        tasks.append((n, "DRC", lambda n=n, g=g: cached(
+            f"drc-{n}", sha(g, Path(drc.__file__), extra="drc"), lambda: drc.run(g, BUILD / "drc" / n, n))))
+        if has_devices(schematic(n)):
+            tasks.append((n, "LVS", lambda n=n, g=g: cached(
+                f"lvs-{n}", sha(g, schematic(n), Path(lvs.__file__), extra="lvs"),
+                lambda: lvs.run(g, schematic(n), BUILD / "lvs" / n, n))))
+        else:
+            tasks.append((n, "FILL", lambda n=n, g=g: fill_check(g, n, r)))
+        tasks.append((n, "PINS", lambda n=n, g=g: pin_result(g, n, r)))
+    if not a.cells:
+        arr = BUILD / "array" / "zt_abut_array.gds"
+        array.build(gdsdir / "zuna_tally.gds", arr, names, r["template.row_height"])
+        tasks.append((array.TOP, "DRC", lambda: cached(
+            "drc-array", sha(arr, Path(drc.__file__), extra="drc"), lambda: drc.run(arr, BUILD / "drc" / array.TOP, array.TOP))))
+    results = {}
+    t0 = time.time()
+    total = len(tasks)
+    with ThreadPoolExecutor(max_workers=max(1, a.j)) as ex:
+        futs = {}
+        for n, chk, fn in tasks:
+            futs[ex.submit(lambda fn=fn: (time.time(), fn(), time.time()))] = (n, chk)
+        done = 0
+        for f in as_completed(futs):
+            n, chk = futs[f]
+            ts, res, te = f.result()
+            done += 1
+            results[(n, chk)] = res
+            what = (f"{res['errors']} errors" if chk == "DRC" else res.get("verdict"))
+            if chk == "DRC" and res["errors"]:
+                what += " " + ",".join(res["rules"])
+            tag = "cached" if res.get("cached") else f"{te - ts:5.1f} s"
+            print(f"[{done}/{total}] {n:<16} {chk:<4} {'ok  ' if res['ok'] else 'FAIL'} {what} ({tag})",
+                  flush=True)
+    print(f"checks done in {time.time() - t0:.1f} s")
+    return report(names, results, r, write=not a.no_report and not a.cells)
+
+
+def report(names, results, r, write=True):
+    h = r["template.row_height"]
+    rows = []
+    bad = [k for k, v in results.items() if not v["ok"]]
+    for n in names:
+        spec = library.get(n)
+        ly = kdb.Layout()
+        ly.read(str(BUILD / "gds" / f"{n}.gds"))
+        w = ly.cell(n).dbbox_per_layer(ly.layer(189, 0)).width()
+        area = w * h
+        keq = spec.kit_equiv
+        ratio = f"{area / kitcells.area(keq):.2f}" if keq else "-"
+        d = results.get((n, "DRC"))
+        l = results.get((n, "LVS")) or results.get((n, "FILL"))
+        pn = results.get((n, "PINS"))
+        rows.append((n, f"{w:.2f} x {h:.2f}", f"{area:.2f}", keq or "-", ratio,
+                     str(d["errors"]) if d else "-", l["verdict"] if l else "-",
+                     pn["verdict"] if pn else "-"))
+    arr = results.get((array.TOP, "DRC"))
+    head = ("cell", "size um", "area um2", "kit equivalent", "area ratio", "DRC errors", "LVS", "pins")
+    widths = [max(len(str(x[i])) for x in rows + [head]) for i in range(len(head))]
+    line = lambda t: "| " + " | ".join(str(v).ljust(widths[i]) for i, v in enumerate(t)) + " |"
+    table = [line(head), "|" + "|".join("-" * (w + 2) for w in widths) + "|"] + [line(x) for x in rows]
+    print("\n".join(table))
+    if arr:
+        print(f"abutment array ({len(names)} cells, N/FN/FS/S, shared rails): DRC {arr['errors']} errors")
+    if write:
+        md = ["# Sign-off", "",
+              "Regenerated by `make` (zunatally/signoff.py). Kit DRC: run_drc.py --no_density;",
+              "kit LVS: run_lvs.py --run_mode=deep against cells/<cell>/<cell>.cdl (hand-written),",
+              "verdict read from the log. Cells without devices get a geometric check instead",
+              "of LVS. Area ratio: our area / the kit cell's area (kit rows are 3.78 um, ours",
+              "5.04 um with closed guard rings and no tap cells).", ""] + table + [""]
+        if arr:
+            md.append(f"Abutment array `{array.TOP}` ({len(names)} cells, each beside every other, "
+                      f"N/FN/FS/S, rows sharing rails): kit DRC **{arr['errors']} errors**.")
+        (ROOT / "reports").mkdir(exist_ok=True)
+        (ROOT / "reports" / "signoff.md").write_text("\n".join(md) + "\n")
+    if bad:
+        print("FAILED: " + ", ".join(f"{n} {c}" for n, c in sorted(bad)), file=sys.stderr)
+        return 1
+    print("sign-off: all checks pass")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
