@@ -84,6 +84,11 @@ class CellSpec:
     solid_taps: bool = False                  # fill: whole N/P region is tap Activ
     extra_left: float = 0.0                   # room left of the first column (e.g. an input pad)
     kit_equiv: Optional[str] = None           # the kit cell of equal function, for area ratios
+    # what the cell does, for views and benches (the Verilog model in cells/<cell>/ is the reference):
+    # kind: comb | tie | fill | spare | dyn_n | dyn_p | latch | seq
+    kind: str = "comb"
+    function: dict = field(default_factory=dict)   # output -> Liberty boolean expression
+    clock: Optional[str] = None                    # clock pin of dynamic and sequential cells
     family: str = ""
     sensitive_pairs: tuple = ()               # ((netA, netB), ...) own rule RH.SD
 

@@ -42,7 +42,8 @@ def _inv(name, fingers, pin_y):
         wires.append(Wire(M1, "Y", [(f"n{ys[0]}", 2.10), (f"n{ys[-1]}", 2.10)], width=PIN_W))
         pins["Y"] = (pin_y, 5)
     return CellSpec(name=name, family="basic", ports={"A": "input", "Y": "output"},
-                    N=n, P=p, wires=wires, pins=pins, kit_equiv=f"sg13g2_inv_{fingers}")
+                    N=n, P=p, wires=wires, pins=pins, kit_equiv=f"sg13g2_inv_{fingers}",
+                    function={"Y": "!A"})
 
 
 def inv_x1():
@@ -100,7 +101,8 @@ def _buf(name, f1, f2, wn1, wp1, y_pin, kit):
         wires.append(Wire(M1, "Y", [(f"n{ys[0]}", 2.10), (f"n{ys[-1]}", 2.10)], width=PIN_W))
         pins["Y"] = (y_pin, 5)
     return CellSpec(name=name, family="basic", ports={"A": "input", "Y": "output"},
-                    N=n, P=p, wires=wires, pins=pins, extra_left=0.35, kit_equiv=kit)
+                    N=n, P=p, wires=wires, pins=pins, extra_left=0.35, kit_equiv=kit,
+                    function={"Y": "A"})
 
 
 def buf_x2():
@@ -115,7 +117,7 @@ def tiehi():
     """HI through a PMOS whose gate n1 is held near VSS by a diode-connected NMOS."""
     return CellSpec(
         name="zt_tiehi", family="basic", ports={"HI": "output"}, cls="CORE TIEHIGH",
-        kit_equiv="sg13g2_tiehi",
+        kit_equiv="sg13g2_tiehi", kind="tie", function={"HI": "1"},
         N=["VSS", "n1:0.30@1", "n1"], P=["VDD", "n1@1", "HI"],
         wires=_rails([0], [0]) + [
             _strap("n1", 1),
@@ -130,7 +132,7 @@ def tielo():
     """LO through an NMOS whose gate n1 is held near VDD by a diode-connected PMOS."""
     return CellSpec(
         name="zt_tielo", family="basic", ports={"LO": "output"}, cls="CORE TIELOW",
-        kit_equiv="sg13g2_tielo",
+        kit_equiv="sg13g2_tielo", kind="tie", function={"LO": "0"},
         N=["VSS", "n1@1", "LO"], P=["VDD", "n1:0.30@1", "n1"],
         wires=_rails([0], [0]) + [
             _strap("n1", 1),
@@ -143,7 +145,8 @@ def tielo():
 
 def _fill(name, sites):
     return CellSpec(name=name, family="basic", ports={}, N=[""], P=[""], sites=sites,
-                    cls="CORE SPACER", solid_taps=True, kit_equiv=f"sg13g2_fill_{sites}")
+                    cls="CORE SPACER", solid_taps=True, kit_equiv=f"sg13g2_fill_{sites}",
+                    kind="fill")
 
 
 def fill_x1():
@@ -159,6 +162,7 @@ def spare():
     by an internal tie-low (diode PMOS on n1, NMOS pulls t0 to VSS)."""
     return CellSpec(
         name="zt_spare", family="basic", ports={"Y1": "output", "Y2": "output"},
+        kind="spare", function={"Y1": "1", "Y2": "1"},
         N=["VSS", "n1@1", "t0|VSS", "t0=<", "Y1|Y2", "t0=-", "~m", "t0-", "VSS"],
         P=["VDD", "n1:0.30@1", "n1|VDD", "t0=<", "Y1|VDD", "t0=-", "Y2", "t0-", "VDD"],
         wires=[Wire(M1, "VSS", ["n0", "vss"]), Wire(M1, "VSS", ["n2R", "vss"]),

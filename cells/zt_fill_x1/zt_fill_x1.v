@@ -1,0 +1,4 @@
+// zt_fill_x1: filler, no logic.
+`timescale 1ns/1ps
+module zt_fill_x1 ();
+endmodule

@@ -1,0 +1,5 @@
+// zt_inv_x1: inverter. Hand-written functional model.
+`timescale 1ns/1ps
+module zt_inv_x1 (input A, output Y);
+  assign Y = ~A;
+endmodule
