@@ -67,6 +67,7 @@ class Wire:
     points: list               # anchors or (x, y); Manhattan segments between them
     width: Optional[float] = None
     vias: tuple = ()           # indices of points that get a Via1 (Metal1<->Metal2)
+    land: Optional[float] = None  # Metal1 landing length at those vias (default: rule table)
 
 
 @dataclass
@@ -268,6 +269,8 @@ class Builder:
         if a in ("vdd", "VDD"):
             return (None, t.H)
         row, rest = a[0], a[1:]
+        far = rest.endswith("^")          # the contact farthest from the middle
+        rest = rest.rstrip("^")
         side = None
         if rest[-1] in "LR":
             side, rest = rest[-1], rest[:-1]
@@ -278,6 +281,8 @@ class Builder:
         if i % 2 == 1:
             return (self.pad_x(row, i), t.npad_y if row == "n" else t.ppad_y)
         ys = self._col_positions(*self.cont_span(row, i, side))
+        if far:
+            return (x, ys[0] if row == "n" else ys[-1])
         return (x, ys[-1] if row == "n" else ys[0])
 
     pad_shift = 0.2
@@ -587,12 +592,16 @@ class Builder:
             self._rect(lo, layer, wire.net, x0 - h, y0 - h, x0 + h, y0 + h)
         for k in wire.vias:
             x, y = pts[k]
-            self.via1(lo, wire.net, x, y)
+            self.via1(lo, wire.net, x, y, wire.land)
 
-    def via1(self, lo, netn, x, y):
+    def via1(self, lo, netn, x, y, land=None):
         """Via1 with a vertical Metal1 landing and a horizontal Metal2 landing."""
         vh = V1_W / 2
-        self._rect(lo, VIA1, netn, x - vh, y - vh, x + vh, y + vh)
+        if land:
+            self._rect(lo, M1, netn, x - self.t.via_land[0] / 2, y - land / 2,
+                       x + self.t.via_land[0] / 2, y + land / 2)
+        lo.layout.add_shape(layer=VIA1, net=self.nets[netn], shape=geo.Rect(
+            left=snap(x - vh), bottom=snap(y - vh), right=snap(x + vh), top=snap(y + vh)))
         self._rect(lo, M1, netn, x - self.t.via_land[0] / 2, y - self.t.via_land[1] / 2, x + self.t.via_land[0] / 2, y + self.t.via_land[1] / 2)
         self._rect(lo, M2, netn, x - self.t.via_land[1] / 2, y - self.t.via_land[0] / 2, x + self.t.via_land[1] / 2, y + self.t.via_land[0] / 2)
 
@@ -609,12 +618,14 @@ class Builder:
             return kdb.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu))
         kc.shapes(ly.layer(189, 0)).insert(box(*self.prb))
         pin_m1, txt_m1 = ly.layer(8, 2), ly.layer(8, 25)
-        for port, (k, j) in self.s.pins.items():
+        for port, pin in self.s.pins.items():
+            k, j = pin[0], pin[1]
+            lnum = 10 if len(pin) > 2 and pin[2] == "Metal2" else 8
             x, y = snap(k * self.t.m2p), snap(j * self.t.m1p)
             bx = box(x - self.t.via_land[0] / 2, y - self.t.via_land[1] / 2, x + self.t.via_land[0] / 2, y + self.t.via_land[1] / 2)
-            kc.shapes(ly.layer(8, 0)).insert(bx)
-            kc.shapes(pin_m1).insert(bx)
-            kc.shapes(txt_m1).insert(kdb.Text(port, kdb.Trans(round(x / dbu), round(y / dbu))))
+            kc.shapes(ly.layer(lnum, 0)).insert(bx)
+            kc.shapes(ly.layer(lnum, 2)).insert(bx)
+            kc.shapes(ly.layer(lnum, 25)).insert(kdb.Text(port, kdb.Trans(round(x / dbu), round(y / dbu))))
         H, W = self.t.H, self.W
         for port, y in (("VSS", 0.0), ("VDD", H)):
             hr = self.t.rail_w / 2
