@@ -105,4 +105,42 @@ def nor2_n():
     )
 
 
-CELLS = [nand2_n, nor2_n, nand2_p, nor2_p]
+def aoi21_n():
+    """Carry cell of the n-type stages: Y = !(A1&A2 | B) = not g_out when
+    A1 = p, A2 = g', B = g (eq. 3 with inverted output)."""
+    return CellSpec(
+        name="zt_aoi21_n", family="nora", kind="dyn_n", clock="CK",
+        ports={"A1": "input", "A2": "input", "B": "input", "CK": "input", "Y": "output"},
+        function={"Y": "!(CK&((A1&A2)|B))"},
+        N=["f", f"A2:{WN}@2", "~m", f"A1:{WN}@3", "Y", f"B:{WN}@4", "f", f"CK:{WN}@5", "VSS"],
+        P=["k", f"A2:{KW}@2", "VDD", f"A1:{KW}@3", "k", f"B:{KW}@4", "Y", f"CK:{WPC}@5", "VDD"],
+        wires=[Wire(M1, "VSS", ["n8", "vss"]), Wire(M1, "VDD", ["p2", "vdd"]),
+               Wire(M1, "VDD", ["p8", "vdd"])]
+        + _straps([("A2", 1), ("A1", 3), ("B", 5), ("CK", 7)]) + [
+            Wire(M2, "f", [("n0", 0.60), ("n6", 0.60)], vias=(0, 1)),
+            Wire(M2, "k", ["p0", ("p4", "p0")], vias=(0, 1), land=LAND),
+            Wire(M2, "Y", [("n4", 1.12), (T(6), 1.12), (T(6), "p6"), "p6"], vias=(0, 3), land=LAND)],
+        pins={"A2": (2, 5), "A1": (3, 5), "B": (4, 5), "CK": (5, 5), "Y": (6, 5, M2)},
+    )
+
+
+def oai21_p():
+    """Carry cell of the p-type stages: Y = !((A1|A2) & B) = g_out when
+    A1 = not p, A2 = not g', B = not g (eq. 3 on inverted inputs)."""
+    return CellSpec(
+        name="zt_oai21_p", family="nora", kind="dyn_p", clock="CKN",
+        ports={"A1": "input", "A2": "input", "B": "input", "CKN": "input", "Y": "output"},
+        function={"Y": "!CKN&!((A1|A2)&B)"},
+        P=["h", f"A2:{WP}@2", "~m", f"A1:{WP}@3", "Y", f"B:{WP}@4", "h", f"CKN:{WP}@5", "VDD"],
+        N=["k", f"A2:{KW}@2", "VSS", f"A1:{KW}@3", "k", f"B:{KW}@4", "Y", f"CKN:{WPC}@5", "VSS"],
+        wires=[Wire(M1, "VDD", ["p8", "vdd"]), Wire(M1, "VSS", ["n2", "vss"]),
+               Wire(M1, "VSS", ["n8", "vss"])]
+        + _straps([("A2", 1), ("A1", 3), ("B", 5), ("CKN", 7)]) + [
+            Wire(M2, "h", [("p0", "p0^"), ("p6", "p0^")], vias=(0, 1)),
+            Wire(M2, "k", ["n0", ("n4", "n0")], vias=(0, 1), land=LAND),
+            Wire(M2, "Y", ["p4", (T(6), "p4"), (T(6), "n6"), "n6"], vias=(0, 3), land=LAND)],
+        pins={"A2": (2, 5), "A1": (3, 5), "B": (4, 5), "CKN": (5, 5), "Y": (6, 5, M2)},
+    )
+
+
+CELLS = [nand2_n, nor2_n, nand2_p, nor2_p, aoi21_n, oai21_p]
