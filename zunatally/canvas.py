@@ -32,6 +32,7 @@ from . import rules as _rules
 PR = tech.primitives
 ACTIV, POLY, CONT = PR["Activ"], PR["GatPoly"], PR["Cont"]
 M1, M2, VIA1 = PR["Metal1"], PR["Metal2"], PR["Via1"]
+M3, VIA2 = PR["Metal3"], PR["Via2"]
 PSD, NWELL = PR["pSD"], PR["NWell"]
 NMOS, PMOS = PR["sg13g2_lv_nmos"], PR["sg13g2_lv_pmos"]
 
@@ -68,6 +69,7 @@ class Wire:
     width: Optional[float] = None
     vias: tuple = ()           # indices of points that get a Via1 (Metal1<->Metal2)
     land: Optional[float] = None  # Metal1 landing length at those vias (default: rule table)
+    vias2: tuple = ()          # indices of points that get a Via2 (Metal2<->Metal3)
 
 
 @dataclass
@@ -535,6 +537,8 @@ class Builder:
                 else:
                     parts = [(tok.lstrip("~"), self.x[i], None)]
                 for netn, xc, only in parts:
+                    if not netn:
+                        continue
                     if only is not None:
                         if not (0 <= only < self.ncol) or toks[only] == ".":
                             raise CellError(f"{self.s.name}: break side {row}{i} has no transistor")
@@ -577,8 +581,8 @@ class Builder:
     def _wire(self, lo, wire: Wire):
         if wire.net not in self.nets:
             raise CellError(f"{self.s.name}: wire on unknown net {wire.net}")
-        layer = M1 if wire.layer == "Metal1" else M2
-        w = wire.width or (M1_W if layer is M1 else M2_W)
+        layer = {"Metal1": M1, "Metal2": M2, "Metal3": M3}[wire.layer]
+        w = wire.width or (M1_W if layer is M1 else M2_W)   # Metal3: 0.21 like Metal2
         pts = []
         for p in wire.points:
             pts.append(self.resolve(p, pts[-1] if pts else None))
@@ -593,6 +597,18 @@ class Builder:
         for k in wire.vias:
             x, y = pts[k]
             self.via1(lo, wire.net, x, y, wire.land)
+        for k in wire.vias2:
+            x, y = pts[k]
+            self.via2(lo, wire.net, x, y)
+
+    def via2(self, lo, netn, x, y):
+        """Via2 with a horizontal Metal2 landing and a vertical Metal3 landing."""
+        vh = V1_W / 2
+        lo.layout.add_shape(layer=VIA2, net=self.nets[netn], shape=geo.Rect(
+            left=snap(x - vh), bottom=snap(y - vh), right=snap(x + vh), top=snap(y + vh)))
+        a, b = self.t.via_land
+        self._rect(lo, M2, netn, x - b / 2, y - a / 2, x + b / 2, y + a / 2)
+        self._rect(lo, M3, netn, x - a / 2, y - b / 2, x + a / 2, y + b / 2)
 
     def via1(self, lo, netn, x, y, land=None):
         """Via1 with a vertical Metal1 landing and a horizontal Metal2 landing."""
