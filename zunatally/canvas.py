@@ -33,6 +33,7 @@ PR = tech.primitives
 ACTIV, POLY, CONT = PR["Activ"], PR["GatPoly"], PR["Cont"]
 M1, M2, VIA1 = PR["Metal1"], PR["Metal2"], PR["Via1"]
 M3, VIA2 = PR["Metal3"], PR["Via2"]
+M4, VIA3 = PR["Metal4"], PR["Via3"]
 PSD, NWELL = PR["pSD"], PR["NWell"]
 NMOS, PMOS = PR["sg13g2_lv_nmos"], PR["sg13g2_lv_pmos"]
 
@@ -70,6 +71,7 @@ class Wire:
     vias: tuple = ()           # indices of points that get a Via1 (Metal1<->Metal2)
     land: Optional[float] = None  # Metal1 landing length at those vias (default: rule table)
     vias2: tuple = ()          # indices of points that get a Via2 (Metal2<->Metal3)
+    vias3: tuple = ()          # indices of points that get a Via3 (Metal3<->Metal4)
 
 
 @dataclass
@@ -581,7 +583,7 @@ class Builder:
     def _wire(self, lo, wire: Wire):
         if wire.net not in self.nets:
             raise CellError(f"{self.s.name}: wire on unknown net {wire.net}")
-        layer = {"Metal1": M1, "Metal2": M2, "Metal3": M3}[wire.layer]
+        layer = {"Metal1": M1, "Metal2": M2, "Metal3": M3, "Metal4": M4}[wire.layer]
         w = wire.width or (M1_W if layer is M1 else M2_W)   # Metal3: 0.21 like Metal2
         pts = []
         for p in wire.points:
@@ -600,6 +602,18 @@ class Builder:
         for k in wire.vias2:
             x, y = pts[k]
             self.via2(lo, wire.net, x, y)
+        for k in wire.vias3:
+            x, y = pts[k]
+            self.via3(lo, wire.net, x, y)
+
+    def via3(self, lo, netn, x, y):
+        """Via3 with a vertical Metal3 landing and a horizontal Metal4 landing."""
+        vh = V1_W / 2
+        lo.layout.add_shape(layer=VIA3, net=self.nets[netn], shape=geo.Rect(
+            left=snap(x - vh), bottom=snap(y - vh), right=snap(x + vh), top=snap(y + vh)))
+        a, b = self.t.via_land
+        self._rect(lo, M3, netn, x - a / 2, y - b / 2, x + a / 2, y + b / 2)
+        self._rect(lo, M4, netn, x - b / 2, y - a / 2, x + b / 2, y + a / 2)
 
     def via2(self, lo, netn, x, y):
         """Via2 with a horizontal Metal2 landing and a vertical Metal3 landing."""

@@ -11,82 +11,258 @@ P drain sit on opposite sides of its gate, so X0/X2 and X1/X3 drains lie
 2.5 um apart in each row. The four node nets each reach all units, so they
 run as Metal2 horizontals on their own level with Metal3 (or Metal2)
 verticals; the levels and layers were chosen so no two nets cross on one layer.
-Via stacks carry 0.29 x 0.50 Metal2 pads (Mn.d). D runs on the single Metal1 track of the NMOS region (y = 1.26), CK on a Metal1
-track of the PMOS region (y = 3.36) above the CK pads.
+Via stacks carry 0.29 x 0.50 Metal2 pads (Mn.d). D runs on the single Metal1
+track of the NMOS region (y = 1.26), CK on a Metal1 track of the PMOS region
+(y = 3.36) above the CK pads.
+
+The toggle bit is one row of blocks: the T xor Q logic, a master DICE latch
+(transparent while CK=0, its output stage a NOR2 with the synchronous reset R),
+the clock inverter, and a slave DICE latch (transparent while CK=1). The slave's
+Q returns to the xor logic on Metal4, the only long net of the cell.
 """
+import re
+
 from ..canvas import CellSpec, Wire
 from .. import rules
 
-M1, M2, M3 = "Metal1", "Metal2", "Metal3"
+M1, M2, M3, M4 = "Metal1", "Metal2", "Metal3", "Metal4"
 _R = rules.load()
 KW = _R["sizing.keeper_w"]
 WL = 0.50      # latch NMOS (pass and pull-down); writes through the pass beat the 0.30 PMOS
 PIN_W = 0.29
 YN, YP = 0.73, 4.26           # via rows on the NMOS / PMOS contacts
-
-
 LAND = 0.43    # Metal1 landing on a one-contact column: M1.d 0.09 um2
 M2_PAD = {YN: (0.77, 0.98), YP: (4.01, 4.22)}   # 0.29 x 0.50 Metal2 under a via stack: Mn.d 0.144 um2
 
 
 def _stack(net, x, y0, y1):
-    """From a contact (via1 + via2 at y0) up/down on Metal3 to the Metal2 level y1."""
+    """From a contact or strap (via1 + via2 at y0) on Metal3 to the Metal2 level y1."""
     a, b = M2_PAD.get(y0, (y0 + 0.04, y0 + 0.25))
     return (Wire(M3, net, [(x, y0), (x, y1)], vias2=(0, 1)),
             Wire(M2, net, [(x, y0)], vias=(0,), land=LAND if y0 in (YN, YP) else None),
             Wire(M2, net, [(x, a), (x, b)], width=PIN_W))
 
 
-def dice_latch():
-    n = [" DB", f"D:{WL}", "VSS", f"X1:{WL}", "X0", f"CK:{WL}", "D|VSS", f"X2:{WL}", "X1", f"CK:{WL}",
-         "DB|VSS", f"X3:{WL}", "X2", f"CK:{WL}", "D|VSS", f"X0:{WL}", "X3", f"CK:{WL}", "DB|VSS",
-         f"X3:{WL}<", "Q"]
-    n[0] = "DB"
-    p = ["DB", f"D:{WL}", "VDD|X2", f"X1:{KW}", "VDD", ".", "X3", f"X2:{KW}", "VDD", ".",
-         "X0", f"X3:{KW}", "VDD", ".", "X1", f"X0:{KW}", "VDD", ".", "VDD", f"X3:{WL}<", "Q"]
-    w = [Wire(M1, "VSS", [a, "vss"]) for a in ("n2", "n6R", "n10R", "n14R", "n18R")]
-    w += [Wire(M1, "VDD", [a, "vdd"]) for a in ("p2L", "p4", "p8", "p12", "p16", "p18")]
+def latch_block(d="D", ck="CK", q="Q", pre="", reset=None):
+    """Token rows and wires of one DICE latch (local column indices).
+    D only drives two inverter gates: DB = !D feeds the X1/X3 write devices,
+    D2 = !!D (through nD) the X0/X2 ones, so neither a weak D driver nor the
+    loaded DB ever sets the value written (the core fights the write devices).
+    Internal nets get the prefix `pre`. With `reset`, the output stage is
+    Q = NOR(X3, reset) instead of an inverter."""
+    X0, X1, X2, X3, DB, D2, nD = (pre + n for n in ("X0", "X1", "X2", "X3", "DB", "D2", "nD"))
+    n = [DB, f"{d}:{WL}=", "VSS", f"{d}:{WL}-", f"{nD}|VSS", f"{nD}:{WL}", f"{D2}|VSS", f"{X1}:{WL}", X0, f"{ck}:{WL}", f"{D2}|VSS",
+         f"{X2}:{WL}", X1, f"{ck}:{WL}", f"{DB}|VSS", f"{X3}:{WL}", X2, f"{ck}:{WL}", f"{D2}|VSS",
+         f"{X0}:{WL}", X3, f"{ck}:{WL}", f"{DB}|VSS"]
+    p = [DB, f"{d}:{WL}=", "VDD", f"{d}:{WL}-", f"{nD}|VDD", f"{nD}:{WL}", f"{D2}|{X2}", f"{X1}:{KW}", "VDD", ".", X3, f"{X2}:{KW}",
+         "VDD", ".", X0, f"{X3}:{KW}", "VDD", ".", X1, f"{X0}:{KW}", "VDD", ".", "VDD"]
+    if reset is None:
+        n += [f"{X3}:{WL}<", q]
+        p += [f"{X3}:{WL}<", q]
+    else:
+        n += [f"{X3}:{WL}<", q, f"{reset}:{WL}", "VSS"]
+        p += [f"{X3}:{WL}<", "~" + pre + "k", f"{reset}:{WL}", q]
+    w = [Wire(M1, "VSS", [a, "vss"]) for a in ("n2", "n4R", "n6R", "n10R", "n14R", "n18R", "n22R")]
+    w += [Wire(M1, "VDD", [a, "vdd"]) for a in ("p2", "p4R", "p8", "p12", "p16", "p20", "p22")]
     w += [Wire(M1, net, [f"n{i}", f"p{i}"]) for net, i in
-          (("D", 1), ("X1", 3), ("X2", 7), ("X3", 11), ("X0", 15), ("X3", 19))]
-    # D: the NMOS-region Metal1 track
-    w += [Wire(M1, "D", ["n1", ("n1", 1.26), ("n14L", 1.26)]),
-          Wire(M1, "D", ["n6L", ("n6L", 1.26)]), Wire(M1, "D", ["n14L", ("n14L", 1.26)])]
+          ((d, 1), (nD, 5), (X1, 7), (X2, 11), (X3, 15), (X0, 19), (X3, 23))]
+    # nD: Metal1 from the NMOS drain to its strap at 2.10; the PMOS drain comes down
+    # on Metal2 at 2.94, so no Metal1 crosses the PMOS region (a CK track may pass)
+    w += [Wire(M1, nD, ["n4L", ("n4L", 2.10), ("n5", 2.10)]),
+          Wire(M2, nD, ["p4L", ("p4L", 2.94), ("p5", 2.94)], vias=(0,), land=LAND),
+          Wire(M2, nD, [("p5", 2.94)], vias=(0,))]
+    # D2: the NMOS-region Metal1 track to the two D2 write devices
+    w += [Wire(M1, D2, ["n6L", ("n6L", 1.26), ("n18L", 1.26)]),
+          Wire(M1, D2, ["n10L", ("n10L", 1.26)]), Wire(M1, D2, ["n18L", ("n18L", 1.26)])]
+    w += [*_stack(D2, "p6L", YP, YN), Wire(M2, D2, [("n6L", YN)], vias=(0,), land=LAND),
+          Wire(M2, D2, [("n6L", 0.77), ("n6L", 0.98)], width=PIN_W)]
     # CK: pads up to the PMOS-region Metal1 track
-    w += [Wire(M1, "CK", [f"n{i}", (f"n{i}", 3.36)]) for i in (5, 9, 13, 17)]
-    w += [Wire(M1, "CK", [("n5", 3.36), ("n17", 3.36)])]
-    # Q: inverter output strap and pin stub
-    w += [Wire(M1, "Q", ["n20", "p20"]), Wire(M1, "Q", [("n20", 2.10), ("t", 18, 5)], width=PIN_W)]
+    w += [Wire(M1, ck, [f"n{i}", (f"n{i}", 3.36)]) for i in (9, 13, 17, 21)]
+    w += [Wire(M1, ck, [("n9", 3.36), ("n21", 3.36)])]
+    if reset is None:
+        w += [Wire(M1, q, ["n24", "p24"])]
+    else:
+        w += [Wire(M1, "VSS", ["n26", "vss"]), Wire(M1, reset, ["n25", "p25"]),
+              # Q's PMOS drain comes down on Metal2 to the NMOS-region Metal1 track
+              Wire(M2, q, ["p26", ("p26", 1.26)], vias=(0,), land=LAND),
+              Wire(M2, q, [("p26", 1.26)], vias=(0,)),
+              Wire(M1, q, ["n24", ("n24", 1.26), ("p26", 1.26)])]
     # X3 on Metal2 at y = 0.30
-    w += [Wire(M2, "X3", [("p6", 0.30), ("n19", 0.30)]),
-          Wire(M2, "X3", [("n16", YN), ("n16", 0.30)], vias=(0,), land=LAND),
-          Wire(M2, "X3", [("n19", 1.68), ("n19", 0.30)], vias=(0,)),
-          *_stack("X3", "p6", YP, 0.30), *_stack("X3", "n11", 2.94, 0.30)]
+    w += [Wire(M2, X3, [("p10", 0.30), ("n23", 0.30)]),
+          Wire(M2, X3, [("n20", YN), ("n20", 0.30)], vias=(0,), land=LAND),
+          Wire(M2, X3, [("n23", 1.68), ("n23", 0.30)], vias=(0,)),
+          *_stack(X3, "p10", YP, 0.30), *_stack(X3, "n15", 2.94, 0.30)]
     # X0 on Metal2 at y = 2.52
-    w += [Wire(M2, "X0", [("n4", 2.52), ("n15", 2.52)], vias=(1,)),
-          Wire(M2, "X0", [("p10", YP), ("p10", 2.52)], vias=(0,), land=LAND),
-          *_stack("X0", "n4", YN, 2.52)]
+    w += [Wire(M2, X0, [("n8", 2.52), ("n19", 2.52)], vias=(1,)),
+          Wire(M2, X0, [("p14", YP), ("p14", 2.52)], vias=(0,), land=LAND),
+          *_stack(X0, "n8", YN, 2.52)]
     # X1 on Metal2 at y = 2.10
-    w += [Wire(M2, "X1", [("n3", 2.10), ("p14", 2.10)], vias=(0,)),
-          *_stack("X1", "n8", YN, 2.10), *_stack("X1", "p14", YP, 2.10)]
+    w += [Wire(M2, X1, [("n7", 2.10), ("p18", 2.10)], vias=(0,)),
+          *_stack(X1, "n12", YN, 2.10), *_stack(X1, "p18", YP, 2.10)]
     # X2 on Metal2 at y = 1.68
-    w += [Wire(M2, "X2", [("p2R", 1.68), ("n12", 1.68)]),
-          Wire(M2, "X2", [("n7", 1.68)], vias=(0,)),
-          Wire(M2, "X2", [("n12", YN), ("n12", 1.68)], vias=(0,), land=LAND),
-          *_stack("X2", "p2R", YP, 1.68)]
+    w += [Wire(M2, X2, [("p6R", 1.68), ("n16", 1.68)]),
+          Wire(M2, X2, [("n11", 1.68)], vias=(0,)),
+          Wire(M2, X2, [("n16", YN), ("n16", 1.68)], vias=(0,), land=LAND),
+          *_stack(X2, "p6R", YP, 1.68)]
     # DB on Metal2 at y = 4.68
-    w += [Wire(M2, "DB", [("n0", 4.68), ("n18L", 4.68)]),
-          Wire(M2, "DB", [("n0", YN), ("n0", 4.68)], vias=(0,), land=LAND),
-          Wire(M2, "DB", [("p0", YP)], vias=(0,), land=LAND),
-          Wire(M2, "DB", [("n18L", YN), ("n18L", 4.68)], vias=(0,), land=LAND),
-          *_stack("DB", "n10L", YN, 4.68)]
-    # _stack's Metal3 wire of a strap start: the strap via is Via1, the stack adds Via2
+    w += [Wire(M2, DB, [("n0", 4.68), ("n22L", 4.68)]),
+          Wire(M2, DB, [("n0", YN), ("n0", 4.68)], vias=(0,), land=LAND),
+          Wire(M2, DB, [("p0", YP)], vias=(0,), land=LAND),
+          Wire(M2, DB, [("n22L", YN), ("n22L", 4.68)], vias=(0,), land=LAND),
+          *_stack(DB, "n14L", YN, 4.68)]
+    return n, p, w
+
+
+_ANCHOR = re.compile(r"^([np])(\d+)([LR]?)(\^?)$")
+
+
+def compose(blocks):
+    """Join blocks (N, P, wires) into one row. Neighbouring end diffusions of
+    the same net merge; of different nets they become an active break. Wire
+    anchors are renumbered, and get L/R where a break was made."""
+    N, P, W = [], [], []
+    for bn, bp, bw in blocks:
+        off = len(N) - 1 if N else 0
+        joins = {}
+        if N:
+            for row, cur, first in (("n", N, bn[0]), ("p", P, bp[0])):
+                last = cur[-1]
+                if last.rstrip("+") == first:
+                    joins[row] = None
+                else:
+                    cur[-1] = f"{last.rstrip('+')}|{first}"
+                    joins[row] = "break"
+            prev_last = off
+        N += bn[1:] if joins else bn
+        P += bp[1:] if joins else bp
+
+        def remap(a, joins=joins, off=off):
+            if not isinstance(a, str):
+                return a
+            m = _ANCHOR.match(a)
+            if not m:
+                return a
+            row, i, side, far = m.group(1), int(m.group(2)), m.group(3), m.group(4)
+            if i == 0 and joins.get(row) == "break":
+                side = "R"
+            return f"{row}{i + off}{side}{far}"
+
+        def fix(pt):
+            if isinstance(pt, tuple) and pt and pt[0] != "t":
+                return tuple(remap(v) for v in pt)
+            return remap(pt)
+        # anchors of the previous block's last column become its break's left side
+        if N and joins:
+            for row, j in joins.items():
+                if j == "break":
+                    tag = f"{row}{prev_last}"
+                    for wire in W:
+                        wire.points = [_left(pt, tag) for pt in wire.points]
+        for wire in bw:
+            wire.points = [fix(pt) for pt in wire.points]
+            W.append(wire)
+    return N, P, W
+
+
+def _left(pt, tag):
+    if isinstance(pt, str):
+        return tag + "L" + pt[len(tag):] if pt == tag or pt == tag + "^" else pt
+    if isinstance(pt, tuple) and pt and pt[0] != "t":
+        return tuple(_left(v, tag) for v in pt)
+    return pt
+
+
+def dice_latch():
+    n, p, w = latch_block()
+    n[1], p[1] = n[1] + "@2", p[1] + "@2"
+    w += [Wire(M1, "Q", [("n24", 2.10), ("t", 21, 5)], width=PIN_W)]
     return CellSpec(
         name="zt_dice_latch", family="seq", kind="latch", clock="CK",
         ports={"D": "input", "CK": "input", "Q": "output"},
         function={"Q": "IQ"},
-        N=n, P=p, wires=w, pins={"D": (3, 3), "CK": (7, 8), "Q": (18, 5)},
+        N=n, P=p, wires=w, pins={"D": (2, 5), "CK": (10, 8), "Q": (21, 5)},
         sensitive_pairs=(("X0", "X2"), ("X1", "X3")),
     )
 
 
-CELLS = [dice_latch]
+
+
+def _xor_block():
+    """Dm = T xor Q: n1 = NOR2(T, Q), Dm = AOI21(T, Q, n1)."""
+    wn, wp = WL, 0.65
+    n = ["VSS", f"T:{wn}", "xn1", f"Q:{wn}", "VSS", f"xn1:{wn}", "Dm", f"T:{wn}", "~xm", f"Q:{wn}", "VSS"]
+    p = ["VDD", f"T:{wp}", "~xk", f"Q:{wp}", "xn1|Dm", f"xn1:{wp}", "xp", f"T:{wp}", "VDD", f"Q:{wp}", "xp"]
+    w = [Wire(M1, "VSS", [a, "vss"]) for a in ("n0", "n4", "n10")]
+    w += [Wire(M1, "VDD", [a, "vdd"]) for a in ("p0", "p8")]
+    w += [Wire(M1, net, [f"n{i}", f"p{i}"]) for net, i in (("T", 1), ("Q", 3), ("xn1", 5), ("T", 7), ("Q", 9))]
+    # T on Metal2 at 2.52, Q on Metal2 at 2.10 (vias on the straps)
+    w += [Wire(M2, "T", [("n1", 2.52), ("n7", 2.52)], vias=(0, 1)),
+          Wire(M2, "Q", [("n3", 2.10), ("n9", 2.10)], vias=(0, 1))]
+    # n1: NMOS drain -> Metal2 at 1.26 -> strap; PMOS drain down on Metal3
+    w += [Wire(M2, "xn1", ["n2", ("n2", 1.26), ("n5", 1.26), ("n5", 1.68)], vias=(0,), land=LAND),
+          Wire(M2, "xn1", [("n5", 1.68)], vias=(0,)),
+          Wire(M3, "xn1", [("p4L", YP), ("p4L", 1.26)], vias2=(0, 1)),
+          Wire(M2, "xn1", [("p4L", YP)], vias=(0,), land=LAND),
+          Wire(M2, "xn1", [("p4L", 4.01), ("p4L", 4.22)], width=PIN_W)]
+    # Dm: NMOS drain -> Metal2 at 0.73 -> Metal3 up to the PMOS drain; Metal1 to the D track
+    w += [Wire(M2, "Dm", ["n6", ("p4R", YN)], vias=(0,), land=LAND),
+          Wire(M3, "Dm", [("p4R", YN), ("p4R", YP)], vias2=(0, 1)),
+          Wire(M2, "Dm", [("p4R", YP)], vias=(0,), land=LAND),
+          Wire(M2, "Dm", [("p4R", 4.01), ("p4R", 4.22)], width=PIN_W),
+          Wire(M1, "Dm", ["n6", ("n6", 1.26)])]
+    # p: the AOI's PMOS mid node
+    w += [Wire(M2, "xp", ["p6", "p10"], vias=(0, 1), land=LAND)]
+    return n, p, w
+
+
+def _ckinv_block():
+    n = ["CKB", f"CK:{WL}", "VSS"]
+    p = ["CKB", f"CK:{WL}", "VDD"]
+    w = [Wire(M1, "VSS", ["n2", "vss"]), Wire(M1, "VDD", ["p2", "vdd"]), Wire(M1, "CK", ["n1", "p1"]),
+         Wire(M2, "CKB", ["n0", "p0"], vias=(0, 1), land=LAND)]
+    return n, p, w
+
+
+def toggle_bit():
+    """Counter bit: Q toggles on the rising CK edge when T=1; R=1 clears it
+    synchronously (the master's output NOR2 forces 0 into the slave)."""
+    blocks = [_xor_block(), latch_block(d="Dm", ck="CKB", q="Qm", pre="m", reset="R"),
+              _ckinv_block(), latch_block(d="Qm", ck="CK", q="Q", pre="s")]
+    offs, o = [], 0
+    for bn, _, _ in blocks:
+        offs.append(o)
+        o += len(bn) - 1
+    n, p, w = compose(blocks)
+    xo, mo, co, so = offs
+    # Dm reaches the master's D track; Qm the slave's; CKB the master's CK track; CK the slave's
+    w += [Wire(M1, "Dm", [("n6", 1.26), (f"n{mo + 1}", 1.26), f"n{mo + 1}"]),
+          Wire(M1, "Qm", [(f"n{mo + 24}", 1.26), (f"n{so + 1}", 1.26), f"n{so + 1}"]),
+          Wire(M1, "CKB", [f"p{co}R", (f"p{co}R", 3.36), (f"n{mo + 21}", 3.36)]),
+          Wire(M1, "CK", [f"p{co + 1}", (f"p{co + 1}", 3.36), (f"n{so + 9}", 3.36)])]
+    # Q returns from the slave's output strap to the xor on Metal4 at y = 3.78
+    qx = f"n{so + 24}"
+    w += [Wire(M4, "Q", [(qx, 3.78), ("n9", 3.78)], vias3=(0, 1)),
+          Wire(M3, "Q", [("n9", 3.78), ("n9", 2.10)], vias2=(1,)),
+          Wire(M2, "Q", [(qx, 3.78)], vias=(0,), vias2=(0,)),
+          Wire(M2, "Q", [(qx, 3.60), (qx, 3.81)], width=PIN_W),      # Mn.d pads
+          Wire(M3, "Q", [(qx, 3.60), (qx, 3.81)], width=PIN_W)]
+    return n, p, w, offs
+
+
+def tbit():
+    n, p, w, (xo, mo, co, so) = toggle_bit()
+    # input pads on Metal2 tracks: T on track 2, R on track 26 (positions of the composed row)
+    n[1], p[1] = n[1] + "@2", p[1] + "@2"
+    n[mo + 25], p[mo + 25] = n[mo + 25] + "@29", p[mo + 25] + "@29"
+    n[co + 1], p[co + 1] = n[co + 1] + "@31", p[co + 1] + "@31"
+    w += [Wire(M1, "Q", [(f"n{so + 24}", 2.10), ("t", 52, 5)], width=PIN_W)]
+    return CellSpec(
+        name="zt_tbit", family="seq", kind="seq", clock="CK",
+        ports={"T": "input", "R": "input", "CK": "input", "Q": "output"},
+        function={"Q": "IQ"},
+        N=n, P=p, wires=w, pins={"T": (2, 4), "R": (29, 5), "CK": (32, 8), "Q": (52, 5)},
+        sensitive_pairs=(("mX0", "mX2"), ("mX1", "mX3"), ("sX0", "sX2"), ("sX1", "sX3")),
+    )
+
+
+CELLS = [dice_latch, tbit]
