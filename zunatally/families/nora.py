@@ -44,7 +44,7 @@ def _via(net, pt):
 
 def nand2_n():
     return CellSpec(
-        name="zt_nand2_n", family="nora", kind="dyn_n", clock="CK",
+        name="zt_nand2_n", family="nora", kit_equiv="sg13g2_nand2_1", kind="dyn_n", clock="CK",
         ports={"A": "input", "B": "input", "CK": "input", "Y": "output"},
         function={"Y": "!(CK&A&B)"},
         N=["VSS", f"CK:{WN}@2", "~n2", f"B:{WN}@3", "~n1", f"A:{WN}@4", "Y"],
@@ -59,7 +59,7 @@ def nand2_n():
 
 def nor2_p():
     return CellSpec(
-        name="zt_nor2_p", family="nora", kind="dyn_p", clock="CKN",
+        name="zt_nor2_p", family="nora", kit_equiv="sg13g2_nor2_1", kind="dyn_p", clock="CKN",
         ports={"A": "input", "B": "input", "CKN": "input", "Y": "output"},
         function={"Y": "!(CKN|A|B)"},
         P=["VDD", f"CKN:{WP}@2", "~h2", f"B:{WP}@3", "~h1", f"A:{WP}@4", "Y"],
@@ -74,7 +74,7 @@ def nor2_p():
 
 def nand2_p():
     return CellSpec(
-        name="zt_nand2_p", family="nora", kind="dyn_p", clock="CKN",
+        name="zt_nand2_p", family="nora", kit_equiv="sg13g2_nand2_1", kind="dyn_p", clock="CKN",
         ports={"A": "input", "B": "input", "CKN": "input", "Y": "output"},
         function={"Y": "!CKN&!(A&B)"},
         P=["h", f"A:{WP}@2", "Y", f"B:{WP}@3", "h", f"CKN:{WP}@4", "VDD"],
@@ -90,7 +90,7 @@ def nand2_p():
 
 def nor2_n():
     return CellSpec(
-        name="zt_nor2_n", family="nora", kind="dyn_n", clock="CK",
+        name="zt_nor2_n", family="nora", kit_equiv="sg13g2_nor2_1", kind="dyn_n", clock="CK",
         ports={"A": "input", "B": "input", "CK": "input", "Y": "output"},
         function={"Y": "!(CK&(A|B))"},
         N=["f", f"A:{WN}@2", "Y", f"B:{WN}@3", "f", f"CK:{WN}@4", "VSS"],
@@ -109,7 +109,7 @@ def aoi21_n():
     """Carry cell of the n-type stages: Y = !(A1&A2 | B) = not g_out when
     A1 = p, A2 = g', B = g (eq. 3 with inverted output)."""
     return CellSpec(
-        name="zt_aoi21_n", family="nora", kind="dyn_n", clock="CK",
+        name="zt_aoi21_n", family="nora", kit_equiv="sg13g2_a21oi_1", kind="dyn_n", clock="CK",
         ports={"A1": "input", "A2": "input", "B": "input", "CK": "input", "Y": "output"},
         function={"Y": "!(CK&((A1&A2)|B))"},
         N=["f", f"A2:{WN}@2", "~m", f"A1:{WN}@3", "Y", f"B:{WN}@4", "f", f"CK:{WN}@5", "VSS"],
@@ -128,7 +128,7 @@ def oai21_p():
     """Carry cell of the p-type stages: Y = !((A1|A2) & B) = g_out when
     A1 = not p, A2 = not g', B = not g (eq. 3 on inverted inputs)."""
     return CellSpec(
-        name="zt_oai21_p", family="nora", kind="dyn_p", clock="CKN",
+        name="zt_oai21_p", family="nora", kit_equiv="sg13g2_o21ai_1", kind="dyn_p", clock="CKN",
         ports={"A1": "input", "A2": "input", "B": "input", "CKN": "input", "Y": "output"},
         function={"Y": "!CKN&!((A1|A2)&B)"},
         P=["h", f"A2:{WP}@2", "~m", f"A1:{WP}@3", "Y", f"B:{WP}@4", "h", f"CKN:{WP}@5", "VDD"],

@@ -177,7 +177,7 @@ def dice_latch():
     n[1], p[1] = n[1] + "@2", p[1] + "@2"
     w += [Wire(M1, "Q", [("n24", 2.10), ("t", 21, 5)], width=PIN_W)]
     return CellSpec(
-        name="zt_dice_latch", family="seq", kind="latch", clock="CK",
+        name="zt_dice_latch", family="seq", kit_equiv="sg13g2_dlhq_1", kind="latch", clock="CK",
         ports={"D": "input", "CK": "input", "Q": "output"},
         function={"Q": "IQ"},
         N=n, P=p, wires=w, pins={"D": (2, 5), "CK": (10, 8), "Q": (21, 5)},
@@ -257,7 +257,7 @@ def tbit():
     n[co + 1], p[co + 1] = n[co + 1] + "@31", p[co + 1] + "@31"
     w += [Wire(M1, "Q", [(f"n{so + 24}", 2.10), ("t", 52, 5)], width=PIN_W)]
     return CellSpec(
-        name="zt_tbit", family="seq", kind="seq", clock="CK",
+        name="zt_tbit", family="seq", kit_equiv="sg13g2_dfrbpq_1", kind="seq", clock="CK",
         ports={"T": "input", "R": "input", "CK": "input", "Q": "output"},
         function={"Q": "IQ"},
         N=n, P=p, wires=w, pins={"T": (2, 4), "R": (29, 5), "CK": (32, 8), "Q": (52, 5)},
