@@ -1,0 +1,49 @@
+"""Use case 1 at the netlist level: the counter's structure is counted from
+the netlist, and it counts right in Icarus; damaged netlists are caught."""
+import re
+
+import pytest
+
+from zunatally.counter import count, netlist, sim
+
+ROOT = count.Path(__file__).resolve().parent.parent
+NET8 = ROOT / "designs" / "counter8" / "counter8.v"
+
+
+def test_committed_netlist_is_generated():
+    assert NET8.read_text() == netlist.counter(8)
+
+
+@pytest.mark.parametrize("n", [8, 16, 32])
+def test_pg_cells_and_depth(tmp_path, n):
+    f = tmp_path / f"c{n}.v"
+    f.write_text(netlist.counter(n))
+    cells, depth = count.analyse(f)
+    log2 = n.bit_length() - 1
+    assert (cells, depth) == (n // 2 * (log2 + 2), log2 + 2)
+
+
+def test_count_sees_a_missing_stage(tmp_path):
+    """Drop one (pg) unit of the last stage (its g and p gates): the count must change."""
+    text = NET8.read_text()
+    lines = [l for l in text.splitlines() if not re.search(r"\.Y\([gp]3_8\)", l)]
+    f = tmp_path / "cut.v"
+    f.write_text("\n".join(lines) + "\n")
+    assert count.main([str(f), "8"]) == 1
+
+
+def test_icarus_counts_random_hits():
+    r = sim.run(8, 6000, seed=1, net=NET8)
+    assert r["hits"] > 1000 and r["resets"] >= 2
+    assert r["errors"] == 0, r["log"][-500:]
+
+
+def test_icarus_catches_a_swapped_carry_input(tmp_path):
+    """A1 and B of one AOI21 swapped (the statement's planted fault, in the netlist)."""
+    text = NET8.read_text()
+    m = re.search(r"zt_aoi21_n (u\d+) \(\.A1\((\w+)\), \.A2\((\w+)\), \.B\((\w+)\)", text)
+    bad = text.replace(m.group(0), f"zt_aoi21_n {m.group(1)} (.A1({m.group(4)}), .A2({m.group(3)}), .B({m.group(2)})")
+    f = tmp_path / "swap.v"
+    f.write_text(bad)
+    r = sim.run(8, 3000, seed=3, net=f)
+    assert r["errors"] > 0
