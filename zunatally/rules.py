@@ -71,6 +71,8 @@ SCHEMA = {
     "sizing.nora_wn": _pos,
     "sizing.nora_precharge_w": _pos,
     "sizing.keeper_w": _pos,
+    "sizing.arith_wn": _pos,
+    "sizing.arith_wp": _pos,
     "sizing.wn_x1": _pos,
     "sizing.wp_x1": _pos,
     "corners": lambda v: isinstance(v, dict) and v,

@@ -18,16 +18,18 @@ from ..canvas import CellSpec, Wire
 from .. import rules
 
 M1, M2 = "Metal1", "Metal2"
-_R = rules.load()
-WN = _R["sizing.nora_wn"]
-WP = round(_R["sizing.alpha"] * WN, 2)
-WPC = _R["sizing.nora_precharge_w"]
-KW = _R["sizing.keeper_w"]
-PITCH = _R["template.m2_track_pitch"]
+
+
+def _sizes():
+    """(WN, WP, WPC, KW) from the rule table, read when a cell is made (so a
+    broken table gives the loader's one-line error, not an import trace)."""
+    r = rules.load()
+    wn = r["sizing.nora_wn"]
+    return wn, round(r["sizing.alpha"] * wn, 2), r["sizing.nora_precharge_w"], r["sizing.keeper_w"]
 
 
 def T(k):
-    return round(k * PITCH, 4)
+    return round(k * rules.load()["template.m2_track_pitch"], 4)
 
 
 def _straps(cols):
@@ -43,6 +45,7 @@ def _via(net, pt):
 
 
 def nand2_n():
+    WN, WP, WPC, KW = _sizes()
     return CellSpec(
         name="zt_nand2_n", family="nora", kit_equiv="sg13g2_nand2_1", kind="dyn_n", clock="CK",
         ports={"A": "input", "B": "input", "CK": "input", "Y": "output"},
@@ -58,6 +61,7 @@ def nand2_n():
 
 
 def nor2_p():
+    WN, WP, WPC, KW = _sizes()
     return CellSpec(
         name="zt_nor2_p", family="nora", kit_equiv="sg13g2_nor2_1", kind="dyn_p", clock="CKN",
         ports={"A": "input", "B": "input", "CKN": "input", "Y": "output"},
@@ -73,6 +77,7 @@ def nor2_p():
 
 
 def nand2_p():
+    WN, WP, WPC, KW = _sizes()
     return CellSpec(
         name="zt_nand2_p", family="nora", kit_equiv="sg13g2_nand2_1", kind="dyn_p", clock="CKN",
         ports={"A": "input", "B": "input", "CKN": "input", "Y": "output"},
@@ -89,6 +94,7 @@ def nand2_p():
 
 
 def nor2_n():
+    WN, WP, WPC, KW = _sizes()
     return CellSpec(
         name="zt_nor2_n", family="nora", kit_equiv="sg13g2_nor2_1", kind="dyn_n", clock="CK",
         ports={"A": "input", "B": "input", "CK": "input", "Y": "output"},
@@ -108,6 +114,7 @@ def nor2_n():
 def aoi21_n():
     """Carry cell of the n-type stages: Y = !(A1&A2 | B) = not g_out when
     A1 = p, A2 = g', B = g (eq. 3 with inverted output)."""
+    WN, WP, WPC, KW = _sizes()
     return CellSpec(
         name="zt_aoi21_n", family="nora", kit_equiv="sg13g2_a21oi_1", kind="dyn_n", clock="CK",
         ports={"A1": "input", "A2": "input", "B": "input", "CK": "input", "Y": "output"},
@@ -127,6 +134,7 @@ def aoi21_n():
 def oai21_p():
     """Carry cell of the p-type stages: Y = !((A1|A2) & B) = g_out when
     A1 = not p, A2 = not g', B = not g (eq. 3 on inverted inputs)."""
+    WN, WP, WPC, KW = _sizes()
     return CellSpec(
         name="zt_oai21_p", family="nora", kit_equiv="sg13g2_o21ai_1", kind="dyn_p", clock="CKN",
         ports={"A1": "input", "A2": "input", "B": "input", "CKN": "input", "Y": "output"},

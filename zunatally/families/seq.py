@@ -26,8 +26,6 @@ from ..canvas import CellSpec, Wire
 from .. import rules
 
 M1, M2, M3, M4 = "Metal1", "Metal2", "Metal3", "Metal4"
-_R = rules.load()
-KW = _R["sizing.keeper_w"]
 WL = 0.50      # latch NMOS (pass and pull-down); writes through the pass beat the 0.30 PMOS
 PIN_W = 0.29
 YN, YP = 0.73, 4.26           # via rows on the NMOS / PMOS contacts
@@ -50,6 +48,7 @@ def latch_block(d="D", ck="CK", q="Q", pre="", reset=None):
     loaded DB ever sets the value written (the core fights the write devices).
     Internal nets get the prefix `pre`. With `reset`, the output stage is
     Q = NOR(X3, reset) instead of an inverter."""
+    KW = rules.load()["sizing.keeper_w"]
     X0, X1, X2, X3, DB, D2, nD = (pre + n for n in ("X0", "X1", "X2", "X3", "DB", "D2", "nD"))
     n = [DB, f"{d}:{WL}=", "VSS", f"{d}:{WL}-", f"{nD}|VSS", f"{nD}:{WL}", f"{D2}|VSS", f"{X1}:{WL}", X0, f"{ck}:{WL}", f"{D2}|VSS",
          f"{X2}:{WL}", X1, f"{ck}:{WL}", f"{DB}|VSS", f"{X3}:{WL}", X2, f"{ck}:{WL}", f"{D2}|VSS",
