@@ -1,9 +1,9 @@
 * zt_tbit: hardened toggle counter bit. Q toggles on the rising CK edge when
 * T=1; R=1 clears Q at the next rising edge (synchronous reset).
-* Dm = T xor Q (NOR2 + AOI21) -> master DICE latch (transparent while CK=0,
-* output Qm = NOR(mX3, R)) -> slave DICE latch (transparent while CK=1) -> Q.
+* Dm = !R & (T xor Q) (NOR2 + AOI211) -> master DICE latch (transparent while
+* CK=0) -> slave DICE latch (transparent while CK=1) -> Q.
 .SUBCKT zt_tbit CK Q R T VDD VSS
-* --- xor: xn1 = NOR(T, Q); Dm = AOI21(T, Q, xn1) = T xor Q
+* --- xor with reset: xn1 = NOR(T, Q); Dm = AOI211(T&Q, xn1, R) = !R & (T xor Q)
 MN0 xn1 T VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 MN1 xn1 Q VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 MP0 xk T VDD VDD sg13_lv_pmos w=0.65u l=0.13u
@@ -11,9 +11,11 @@ MP1 xn1 Q xk VDD sg13_lv_pmos w=0.65u l=0.13u
 MN2 Dm xn1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 MN3 Dm T xm VSS sg13_lv_nmos w=0.50u l=0.13u
 MN4 xm Q VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+MN6 Dm R VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 MP2 xp T VDD VDD sg13_lv_pmos w=0.65u l=0.13u
 MP3 xp Q VDD VDD sg13_lv_pmos w=0.65u l=0.13u
-MP4 Dm xn1 xp VDD sg13_lv_pmos w=0.65u l=0.13u
+MP4 xr xn1 xp VDD sg13_lv_pmos w=0.65u l=0.13u
+MP6 Dm R xr VDD sg13_lv_pmos w=0.65u l=0.13u
 * --- clock inverter
 MN5 CKB CK VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 MP5 CKB CK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
@@ -36,11 +38,9 @@ MP11 mX0 mX3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 MP12 mX1 mX0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 MP13 mX2 mX1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 MP14 mX3 mX2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-* master output with reset: Qm = NOR(mX3, R)
+* master output inverter
 MN19 Qm mX3 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-MN20 Qm R VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-MP15 mk mX3 VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-MP16 Qm R mk VDD sg13_lv_pmos w=0.50u l=0.13u
+MP15 Qm mX3 VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 * --- slave DICE latch, written while CK=1
 MN30 sDB Qm VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 MP30 sDB Qm VDD VDD sg13_lv_pmos w=0.50u l=0.13u

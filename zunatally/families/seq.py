@@ -41,7 +41,7 @@ def _stack(net, x, y0, y1):
             Wire(M2, net, [(x, a), (x, b)], width=PIN_W))
 
 
-def latch_block(d="D", ck="CK", q="Q", pre="", reset=None):
+def latch_block(d="D", ck="CK", q="Q", pre="", reset=None, q_m2=False):
     """Token rows and wires of one DICE latch (local column indices).
     D only drives two inverter gates: DB = !D feeds the X1/X3 write devices,
     D2 = !!D (through nD) the X0/X2 ones, so neither a weak D driver nor the
@@ -78,8 +78,13 @@ def latch_block(d="D", ck="CK", q="Q", pre="", reset=None):
     # CK: pads up to the PMOS-region Metal1 track
     w += [Wire(M1, ck, [f"n{i}", (f"n{i}", 3.36)]) for i in (9, 13, 17, 21)]
     w += [Wire(M1, ck, [("n9", 3.36), ("n21", 3.36)])]
-    if reset is None:
+    if reset is None and not q_m2:
         w += [Wire(M1, q, ["n24", "p24"])]
+    elif reset is None:
+        # no Metal1 across the PMOS region: a track there may pass over the output
+        w += [Wire(M1, q, ["n24", ("n24", 1.26)]),
+              Wire(M2, q, ["p24", ("p24", 1.26)], vias=(0,), land=LAND),
+              Wire(M2, q, [("p24", 1.26)], vias=(0,))]
     else:
         w += [Wire(M1, "VSS", ["n26", "vss"]), Wire(M1, reset, ["n25", "p25"]),
               # Q's PMOS drain comes down on Metal2 to the NMOS-region Metal1 track
@@ -187,30 +192,36 @@ def dice_latch():
 
 
 def _xor_block():
-    """Dm = T xor Q: n1 = NOR2(T, Q), Dm = AOI21(T, Q, n1)."""
+    """Dm = !R & (T xor Q): xn1 = NOR2(T, Q), Dm = AOI211(T&Q, xn1, R).
+    The reset enters the master's input, so it only acts through a clock edge."""
     wn, wp = WL, 0.65
-    n = ["VSS", f"T:{wn}", "xn1", f"Q:{wn}", "VSS", f"xn1:{wn}", "Dm", f"T:{wn}", "~xm", f"Q:{wn}", "VSS"]
-    p = ["VDD", f"T:{wp}", "~xk", f"Q:{wp}", "xn1|Dm", f"xn1:{wp}", "xp", f"T:{wp}", "VDD", f"Q:{wp}", "xp"]
-    w = [Wire(M1, "VSS", [a, "vss"]) for a in ("n0", "n4", "n10")]
-    w += [Wire(M1, "VDD", [a, "vdd"]) for a in ("p0", "p8")]
-    w += [Wire(M1, net, [f"n{i}", f"p{i}"]) for net, i in (("T", 1), ("Q", 3), ("xn1", 5), ("T", 7), ("Q", 9))]
-    # T on Metal2 at 2.52, Q on Metal2 at 2.10 (vias on the straps)
-    w += [Wire(M2, "T", [("n1", 2.52), ("n7", 2.52)], vias=(0, 1)),
-          Wire(M2, "Q", [("n3", 2.10), ("n9", 2.10)], vias=(0, 1))]
-    # n1: NMOS drain -> Metal2 at 1.26 -> strap; PMOS drain down on Metal3
-    w += [Wire(M2, "xn1", ["n2", ("n2", 1.26), ("n5", 1.26), ("n5", 1.68)], vias=(0,), land=LAND),
-          Wire(M2, "xn1", [("n5", 1.68)], vias=(0,)),
+    n = ["VSS", f"T:{wn}", "xn1", f"Q:{wn}", "VSS", f"R:{wn}", "Dm", f"xn1:{wn}", "VSS", f"Q:{wn}",
+         "~xm", f"T:{wn}", "Dm"]
+    p = ["VDD", f"T:{wp}", "~xk", f"Q:{wp}", "xn1|Dm", f"R:{wp}", "~xr", f"xn1:{wp}", "xp", f"Q:{wp}",
+         "VDD", f"T:{wp}", "xp"]
+    w = [Wire(M1, "VSS", [a, "vss"]) for a in ("n0", "n4", "n8")]
+    w += [Wire(M1, "VDD", [a, "vdd"]) for a in ("p0", "p10")]
+    w += [Wire(M1, net, [f"n{i}", f"p{i}"]) for net, i in
+          (("T", 1), ("Q", 3), ("R", 5), ("xn1", 7), ("Q", 9), ("T", 11))]
+    # T on Metal2 at 2.94, Q on Metal2 at 2.52 (vias on the straps); the input pins
+    # sit at y = 1.68, clear of both for a router's Via1 + Metal2
+    w += [Wire(M2, "T", [("n1", 2.94), ("n11", 2.94)], vias=(0, 1)),
+          Wire(M2, "Q", [("n3", 2.52), ("n9", 2.52)], vias=(0, 1))]
+    # xn1: NMOS drain -> Metal2 at 1.26 -> its strap; PMOS drain down on Metal3
+    w += [Wire(M2, "xn1", ["n2", ("n2", 1.26), ("n7", 1.26), ("n7", 1.68)], vias=(0,), land=LAND),
+          Wire(M2, "xn1", [("n7", 1.68)], vias=(0,)),
           Wire(M3, "xn1", [("p4L", YP), ("p4L", 1.26)], vias2=(0, 1)),
           Wire(M2, "xn1", [("p4L", YP)], vias=(0,), land=LAND),
           Wire(M2, "xn1", [("p4L", 4.01), ("p4L", 4.22)], width=PIN_W)]
-    # Dm: NMOS drain -> Metal2 at 0.73 -> Metal3 up to the PMOS drain; Metal1 to the D track
-    w += [Wire(M2, "Dm", ["n6", ("p4R", YN)], vias=(0,), land=LAND),
+    # Dm: both NMOS drains on Metal2 at 0.73, Metal3 up to the PMOS drain; Metal1 to the latch
+    w += [Wire(M2, "Dm", [("p4R", YN), "n12"], vias=(1,), land=LAND),
+          Wire(M2, "Dm", ["n6"], vias=(0,), land=LAND),
           Wire(M3, "Dm", [("p4R", YN), ("p4R", YP)], vias2=(0, 1)),
           Wire(M2, "Dm", [("p4R", YP)], vias=(0,), land=LAND),
           Wire(M2, "Dm", [("p4R", 4.01), ("p4R", 4.22)], width=PIN_W),
-          Wire(M1, "Dm", ["n6", ("n6", 1.26)])]
-    # p: the AOI's PMOS mid node
-    w += [Wire(M2, "xp", ["p6", "p10"], vias=(0, 1), land=LAND)]
+          Wire(M1, "Dm", ["n12", ("n12", 1.26)])]
+    # xp: the AOI's PMOS node between the parallel T/Q devices and xn1
+    w += [Wire(M2, "xp", ["p8", "p12"], vias=(0, 1), land=LAND)]
     return n, p, w
 
 
@@ -223,9 +234,9 @@ def _ckinv_block():
 
 
 def toggle_bit():
-    """Counter bit: Q toggles on the rising CK edge when T=1; R=1 clears it
-    synchronously (the master's output NOR2 forces 0 into the slave)."""
-    blocks = [_xor_block(), latch_block(d="Dm", ck="CKB", q="Qm", pre="m", reset="R"),
+    """Counter bit: Q toggles on the rising CK edge when T=1; R=1 clears it at
+    that edge (the xor stage writes 0 into the master)."""
+    blocks = [_xor_block(), latch_block(d="Dm", ck="CKB", q="Qm", pre="m", q_m2=True),
               _ckinv_block(), latch_block(d="Qm", ck="CK", q="Q", pre="s")]
     offs, o = [], 0
     for bn, _, _ in blocks:
@@ -234,14 +245,14 @@ def toggle_bit():
     n, p, w = compose(blocks)
     xo, mo, co, so = offs
     # Dm reaches the master's D track; Qm the slave's; CKB the master's CK track; CK the slave's
-    w += [Wire(M1, "Dm", [("n6", 1.26), (f"n{mo + 1}", 1.26), f"n{mo + 1}"]),
+    w += [Wire(M1, "Dm", [("n12", 1.26), (f"n{mo + 1}", 1.26), f"n{mo + 1}"]),
           Wire(M1, "Qm", [(f"n{mo + 24}", 1.26), (f"n{so + 1}", 1.26), f"n{so + 1}"]),
           Wire(M1, "CKB", [f"p{co}R", (f"p{co}R", 3.36), (f"n{mo + 21}", 3.36)]),
           Wire(M1, "CK", [f"p{co + 1}", (f"p{co + 1}", 3.36), (f"n{so + 9}", 3.36)])]
     # Q returns from the slave's output strap to the xor on Metal4 at y = 3.78
     qx = f"n{so + 24}"
     w += [Wire(M4, "Q", [(qx, 3.78), ("n9", 3.78)], vias3=(0, 1)),
-          Wire(M3, "Q", [("n9", 3.78), ("n9", 2.10)], vias2=(1,)),
+          Wire(M3, "Q", [("n9", 3.78), ("n9", 2.52)], vias2=(1,)),
           Wire(M2, "Q", [(qx, 3.78)], vias=(0,), vias2=(0,)),
           Wire(M2, "Q", [(qx, 3.60), (qx, 3.81)], width=PIN_W),      # Mn.d pads
           Wire(M3, "Q", [(qx, 3.60), (qx, 3.81)], width=PIN_W)]
@@ -252,14 +263,17 @@ def tbit():
     n, p, w, (xo, mo, co, so) = toggle_bit()
     # input pads on Metal2 tracks: T on track 2, R on track 26 (positions of the composed row)
     n[1], p[1] = n[1] + "@2", p[1] + "@2"
-    n[mo + 25], p[mo + 25] = n[mo + 25] + "@29", p[mo + 25] + "@29"
+    n[5], p[5] = n[5] + "@5", p[5] + "@5"
+    # the master's output inverter pad one track further left: its X3 strap's
+    # Metal2 must clear Qm's Metal2 (taken down to the NMOS track)
+    n[mo + 23], p[mo + 23] = n[mo + 23].replace("<", "@28"), p[mo + 23].replace("<", "@28")
     n[co + 1], p[co + 1] = n[co + 1] + "@31", p[co + 1] + "@31"
     w += [Wire(M1, "Q", [(f"n{so + 24}", 2.10), ("t", 52, 5)], width=PIN_W)]
     return CellSpec(
         name="zt_tbit", family="seq", kit_equiv="sg13g2_dfrbpq_1", kind="seq", clock="CK",
         ports={"T": "input", "R": "input", "CK": "input", "Q": "output"},
         function={"Q": "IQ"},
-        N=n, P=p, wires=w, pins={"T": (2, 4), "R": (29, 5), "CK": (32, 8), "Q": (52, 5)},
+        N=n, P=p, wires=w, pins={"T": (2, 4), "R": (5, 4), "CK": (32, 8), "Q": (52, 5)},
         sensitive_pairs=(("mX0", "mX2"), ("mX1", "mX3"), ("sX0", "sX2"), ("sX1", "sX3")),
     )
 
