@@ -1,0 +1,14 @@
+* zuna-tally characteriser: leakage of the storage states of $cell at $corner.
+* One instance per state with its own supply; a preamble stores the state,
+* then the inputs settle and the supply current is read (one transient).
+.lib cornerMOSlv.lib $model
+.temp $temp
+.option $options
+$netlist
+$instances
+.control
+set noaskquit
+tran 5e-12 $tstop 0 50e-12
+$measures
+.endc
+.end

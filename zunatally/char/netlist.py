@@ -1,0 +1,112 @@
+"""The netlist a cell is characterised on, as an ngspice subcircuit.
+
+Sources (rule key characterisation.netlist):
+  schematic  cells/<cell>/<cell>.cdl, the hand-written schematic
+  extracted  build/pex/<cell>.spice from the extraction step; missing -> error
+The kit's own cells (validation only) come from the kit's SPICE netlist.
+
+CDL writes transistors as M lines; in the kit's ngspice models sg13_lv_nmos /
+sg13_lv_pmos are subcircuits, so M lines become X lines.
+"""
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit
+
+ROOT = Path(__file__).resolve().parents[2]
+SOURCES = ("schematic", "extracted")
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Netlist:
+    cell: str
+    ports: list          # subckt port order
+    text: str            # ngspice text holding `.subckt cell ...` (and what it needs)
+    source: str          # "schematic", "extracted" or "kit"
+    path: Path
+
+
+def path_for(cell, source):
+    if source == "schematic":
+        return ROOT / "cells" / cell / f"{cell}.cdl"
+    if source == "extracted":
+        return ROOT / "build" / "pex" / f"{cell}.spice"
+    raise NetlistError(f"characterisation.netlist: unknown source {source!r} (one of {', '.join(SOURCES)})")
+
+
+def _join_continuations(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.rstrip())
+    return out
+
+
+def subckt(text, cell, origin):
+    """Lines of `.subckt cell ... .ends` from a netlist text, M lines turned into X lines."""
+    lines = _join_continuations(text)
+    start = None
+    for k, line in enumerate(lines):
+        toks = line.split()
+        if toks and toks[0].lower() == ".subckt" and len(toks) > 1 and toks[1] == cell:
+            start = k
+            break
+    if start is None:
+        raise NetlistError(f"{origin}: no .subckt {cell}")
+    body = []
+    for line in lines[start:]:
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        s = s.split("$")[0].rstrip() if s[0] not in ".xX" else s
+        if s[0] in "mM":
+            s = "X" + s
+        body.append(s)
+        if s.split()[0].lower() == ".ends":
+            break
+    else:
+        raise NetlistError(f"{origin}: .subckt {cell} has no .ends")
+    ports = [t for t in body[0].split()[2:] if "=" not in t]
+    return ports, body
+
+
+def load(cell, source="schematic"):
+    p = path_for(cell, source)
+    if not p.is_file():
+        why = " (run the extraction first or set characterisation.netlist: schematic)" if source == "extracted" else ""
+        raise NetlistError(f"{p}: netlist of {cell} not found{why}")
+    text = p.read_text()
+    ports, body = subckt(text, cell, p)
+    if source == "extracted":
+        # an extracted netlist may carry sub-subcircuits of its own: keep the whole file
+        # (with M lines as X lines) and check only that the cell is defined in it
+        full = [("X" + l) if l[:1] in "mM" else l for l in _join_continuations(text)]
+        return Netlist(cell, ports, "\n".join(full) + "\n", source, p)
+    return Netlist(cell, ports, "\n".join(body) + "\n", source, p)
+
+
+def kit_cell(cell):
+    p = kit.stdcell("spice", "sg13g2_stdcell.spice")
+    if not p.is_file():
+        raise NetlistError(f"{p}: kit SPICE netlist not found")
+    ports, body = subckt(p.read_text(), cell, p)
+    return Netlist(cell, ports, "\n".join(body) + "\n", "kit", p)
+
+
+def instance(nl, name, nets):
+    """An X line for the cell, nets: port -> net; an unconnected port gets its own node."""
+    conn = [nets.get(pt, f"nc_{name}_{pt}") for pt in nl.ports]
+    return f"X{name} {' '.join(conn)} {nl.cell}"
+
+
+def description(source):
+    return {"schematic": "hand-written schematic netlists (cells/<cell>/<cell>.cdl), no layout parasitics",
+            "extracted": "extracted netlists (build/pex/<cell>.spice) with layout parasitics",
+            "kit": "the kit's SPICE netlist"}[source]

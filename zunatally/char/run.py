@@ -1,0 +1,241 @@
+"""Characterise cells over corners, in parallel: one job per cell x corner x
+measurement family (timing, capacitance, leakage), each one ngspice session.
+Results are cached by content (netlist, settings, kit axes, this package's
+source) under build/char/<corner>/<cell>/<family>.json, and assembled into
+build/char/<corner>/<cell>.json.
+
+usage: python -m zunatally.char [-j N] [--corner typ ...] [cell ...]
+"""
+import argparse
+import hashlib
+import json
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import library
+from . import (capacitance, clocked, config, delay, leakage, logic, netlist, ngspice, plan as _plan, setup_hold,
+               waveform)
+
+ROOT = Path(__file__).resolve().parents[2]
+OUT = ROOT / "build" / "char"
+HERE = Path(__file__).resolve().parent
+
+
+class CharError(Exception):
+    pass
+
+
+# the modules whose code decides the numbers (not the orchestration): a change re-runs
+MEASURING = ("capacitance", "clocked", "config", "delay", "kitlib", "leakage", "logic", "netlist", "ngspice",
+             "plan", "power", "seqmodel", "setup_hold", "waveform")
+
+
+def _code_hash():
+    h = hashlib.sha256()
+    for p in sorted([HERE / f"{m}.py" for m in MEASURING] + list((HERE / "decks").glob("*.sp"))):
+        h.update(p.name.encode() + p.read_bytes())
+    return h.hexdigest()
+
+
+def _key(*parts):
+    return hashlib.sha256(json.dumps(parts, sort_keys=True, default=str).encode()).hexdigest()
+
+
+class Job:
+    """One ngspice session; `run()` returns the family's result (cached)."""
+
+    def __init__(self, cell, corner, family, ctx):
+        self.cell, self.corner, self.family, self.ctx = cell, corner, family, ctx
+
+    @property
+    def label(self):
+        return f"{self.cell} {self.corner.name} {self.family}"
+
+    def run(self):
+        ctx = self.ctx
+        spec = ctx["specs"][self.cell]
+        p = ctx["plans"][self.cell]
+        nl = ctx["netlists"][self.cell]
+        th = ctx["th"]
+        slews, loads = ctx["index"][self.cell]
+        shapes = ctx["shapes"][self.corner.name]
+        work = ctx["out"] / self.corner.name / self.cell
+        work.mkdir(parents=True, exist_ok=True)
+        key = _key(ctx["code"], nl.text, self.corner.__dict__, th, slews, loads, shapes, self.family,
+                   [a.__dict__ for a in p.arcs], p.states, ctx["settings"], ctx["cindex"],
+                   p.seq.__dict__ if p.seq else None)
+        cache = work / f"{self.family}.json"
+        if cache.is_file():
+            d = json.loads(cache.read_text())
+            if d.get("key") == key:
+                return d["result"], True
+        wd = work / self.family
+        if self.family == "timing":
+            res = delay.measure(nl, p.arcs, self.corner, th, shapes, slews, loads, wd,
+                                ctx["settings"]["settle_limit"], ctx["settings"]["max_step"] * 1e-12)
+            res = {str(k): v for k, v in res.items()}
+        elif self.family == "capacitance":
+            mid_s, mid_l = slews[len(slews) // 2], loads[len(loads) // 2]
+            res = capacitance.measure(nl, _plan.cap_conditions(p), self.corner, th, shapes, mid_s, mid_l, wd)
+            res = {pin: list(v) for pin, v in res.items()}
+        elif self.family == "leakage" and p.seq is not None:
+            st = leakage.seq_states(p.seq)
+            res = leakage.measure_seq(nl, p.seq, st, self.corner, th, shapes, slews[0] * 1e-9,
+                                      ctx["settings"]["seq_settle"] * 1e-9, wd)
+        elif self.family == "leakage":
+            res = leakage.measure(nl, p.states, self.corner, wd)
+        elif self.family == "clocked":
+            st = ctx["settings"]
+            res = clocked.measure(nl, p.seq, self.corner, th, shapes, slews, loads, wd, st["settle_limit"],
+                                  st["max_step"] * 1e-12, st["seq_settle"] * 1e-9)
+        elif self.family == "constraint":
+            st = ctx["settings"]
+            res = setup_hold.measure(nl, p.seq, self.corner, th, shapes, ctx["cindex"], wd,
+                                     st["constraint_resolution"] * 1e-12, st["pushout"], st["seq_settle"] * 1e-9,
+                                     st["max_step"] * 1e-12)
+        else:
+            raise CharError(f"unknown family {self.family}")
+        cache.write_text(json.dumps({"key": key, "result": res}))
+        return res, False
+
+
+def context(cells, corners, source=None, out=OUT, netlist_of=None, specs=None):
+    """Everything the jobs share. netlist_of/specs let the kit validation use kit cells."""
+    s = config.settings()
+    source = source or s["netlist"]
+    specs = specs or {c: library.get(c) for c in cells}
+    load = netlist_of or (lambda c: netlist.load(c, source))
+    ctx = {"settings": s, "source": source, "out": Path(out), "code": _code_hash(),
+           "th": config.thresholds(), "specs": specs,
+           "plans": {c: _plan.plan(specs[c]) for c in cells},
+           "netlists": {c: load(c) for c in cells},
+           "index": {c: config.index(specs[c].kit_equiv) for c in cells},
+           "cindex": config.constraint_index(s["constraint_points"]),
+           "shapes": {}}
+    drv = library.get(s["driver_cell"])
+    ins = [p for p, d in drv.ports.items() if d == "input"]
+    outs = [p for p, d in drv.ports.items() if d == "output"]
+    if len(ins) != 1 or len(outs) != 1:
+        raise CharError(f"characterisation.driver_cell {drv.name}: needs one input and one output")
+    ctx["driver"] = (netlist.load(drv.name, source), ins[0], outs[0])
+    return ctx
+
+
+def characterise(cells, corners, jobs=2, source=None, out=OUT, quiet=False, netlist_of=None, specs=None,
+                 shapes=None):
+    """-> {(cell, corner name): result dict}; prints progress and a table.
+    shapes: input waveform shapes to use instead of the driver's (comparison runs)."""
+    ctx = context(cells, corners, source, out, netlist_of, specs)
+    t0 = time.time()
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say = (lambda *a: None) if quiet else (lambda *a: print(*a, flush=True))
+    dnl, din, dout = ctx["driver"]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        if shapes:
+            ctx["shapes"] = {c.name: shapes for c in corners}
+        else:
+            futs = {c.name: pool.submit(waveform.shapes, dnl, din, dout, c, ctx["th"], ctx["settings"],
+                                        ctx["out"] / c.name / "_driver") for c in corners}
+            for n, f in futs.items():
+                ctx["shapes"][n] = f.result()
+        todo = [Job(cell, c, fam, ctx) for c in corners for cell in cells for fam in ctx["plans"][cell].families]
+        # longest first: timing sessions dominate
+        todo.sort(key=lambda j: (j.family != "timing", -len(ctx["plans"][j.cell].arcs)))
+        futs = [(j, pool.submit(_timed, j)) for j in todo]
+        results = {}
+        for k, (j, f) in enumerate(futs, 1):
+            res, cached, dt = f.result()
+            results[(j.cell, j.corner.name, j.family)] = res
+            say(f"[{k}/{len(futs)}] {j.label:<36} {'cached' if cached else f'{dt:6.1f} s'}")
+    out_all = {}
+    for cell in cells:
+        for c in corners:
+            out_all[(cell, c.name)] = assemble(cell, c, ctx, {f: results[(cell, c.name, f)]
+                                                              for f in ctx["plans"][cell].families})
+            path = ctx["out"] / c.name / f"{cell}.json"
+            path.write_text(json.dumps(out_all[(cell, c.name)], indent=1, sort_keys=True))
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
+    say(f"characterised {len(cells)} cells x {len(corners)} corners, {len(todo)} sessions, "
+        f"{time.time() - t0:.1f} s wall with -j {jobs}, ngspice cpu {cpu:.1f} s")
+    return out_all
+
+
+def _timed(job):
+    t = time.time()
+    res, cached = job.run()
+    return res, cached, time.time() - t
+
+
+def assemble(cell, corner, ctx, fam):
+    p = ctx["plans"][cell]
+    slews, loads = ctx["index"][cell]
+    out = {"cell": cell, "corner": corner.__dict__, "kind": p.spec.kind, "function": p.function,
+           "netlist": ctx["source"], "index_1": slews, "index_2": loads, "arcs": [], "pins": {},
+           "leakage": []}
+    if "timing" in fam:
+        for k, a in enumerate(p.arcs):
+            t = fam["timing"][str(k)]
+            r1 = a.sense == "positive_unate"     # output rises on the rising input (window 1)
+            out["arcs"].append({
+                "related": a.related, "output": a.output, "sense": a.sense, "when": a.when,
+                "side": [list(x) for x in a.side],
+                "cell_rise": t["d1"] if r1 else t["d2"], "rise_transition": t["s1"] if r1 else t["s2"],
+                "cell_fall": t["d2"] if r1 else t["d1"], "fall_transition": t["s2"] if r1 else t["s1"],
+                "rise_power": t["e1"] if r1 else t["e2"], "fall_power": t["e2"] if r1 else t["e1"]})
+    if "capacitance" in fam:
+        for pin, (cr, cf) in sorted(fam["capacitance"].items()):
+            out["pins"][pin] = {"rise_capacitance": cr, "fall_capacitance": cf}
+    if "clocked" in fam:
+        m, t = p.seq, fam["clocked"]
+        out["clock_arcs"] = [{"related": m.clock, "output": m.output, "sense": "non_unate",
+                              "type": "rising_edge" if m.launch_edge == "rise" else "falling_edge",
+                              "cell_rise": t["d1"], "rise_transition": t["s1"], "cell_fall": t["d2"],
+                              "fall_transition": t["s2"], "rise_power": t["e1"], "fall_power": t["e2"]}]
+    if "constraint" in fam:
+        m = p.seq
+        edge = "rising" if m.capture_edge == "rise" else "falling"
+        out["constraint_index_1"], out["constraint_index_2"] = ctx["cindex"]
+        out["constraints"] = [{"pin": pin, "related": m.clock, "type": f"{phase}_{edge}",
+                               "rise_constraint": tabs[phase]["rise"], "fall_constraint": tabs[phase]["fall"]}
+                              for pin, tabs in fam["constraint"].items() for phase in ("setup", "hold")]
+        out["state"] = {"type": "latch" if m.kind == "latch" else "ff", **m.state}
+    if p.seq is not None:
+        for (inputs, q), v in zip(leakage.seq_states(p.seq), fam["leakage"]):
+            when = logic.when_expr(tuple(inputs.items()) + ((p.seq.output, q),))
+            out["leakage"].append({"when": when, "value": v})
+    else:
+        for st, v in zip(p.states, fam["leakage"]):
+            out["leakage"].append({"when": logic.when_expr(st), "value": v})
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--corner", action="append", help="corner name from the rule table (default: all)")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    try:
+        cells = a.cells or library.names()
+        for c in cells:
+            library.get(c)
+        corners = config.corners(names=a.corner)
+        res = characterise(cells, corners, a.jobs)
+    except (library.UnknownCell, config.ConfigError, netlist.NetlistError, _plan.PlanError,
+            ngspice.SimError, CharError, logic.LogicError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    print(f"\n{'cell':<14} {'corner':<6} {'arcs':>4} {'mid delay ns':>12} {'leak pW':>9}")
+    for (cell, cn), r in res.items():
+        mid = ""
+        if r["arcs"]:
+            a = r["arcs"][0]
+            i, j = len(r["index_1"]) // 2, len(r["index_2"]) // 2
+            mid = f"{max(a['cell_rise'][i][j], a['cell_fall'][i][j]):.4f}"
+        leak = sum(x["value"] for x in r["leakage"]) / len(r["leakage"])
+        print(f"{cell:<14} {cn:<6} {len(r['arcs']):>4} {mid:>12} {leak:>9.2f}")
+    return 0
