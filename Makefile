@@ -28,6 +28,7 @@ venv: $(VENV)/.stamp
 
 all: venv
 	$(PY) -m zunatally.signoff -j $(JOBS)
+	$(MAKE) --no-print-directory views
 
 gds: venv
 	$(PY) -m zunatally.build
@@ -41,3 +42,70 @@ test: venv
 
 clean:
 	rm -rf build
+
+# ---- parasitic extraction and post-extraction equivalence (zunatally/pex, zunatally/equiv)
+# klayout-pex needs Python >= 3.12: its own venv, pinned in requirements-pex.txt.
+PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) python3.12)
+KPEX_VENV := build/kpex-venv
+
+.PHONY: pex-venv extracted
+
+$(KPEX_VENV)/.stamp: requirements-pex.txt
+	@test -x $(KPEX_VENV)/bin/python || $(PYTHON312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements-pex.txt
+	@touch $@
+
+pex-venv: $(KPEX_VENV)/.stamp
+
+extracted: venv pex-venv
+	$(PY) -m zunatally.equiv -j $(JOBS)
+
+test: pex-venv
+
+# ---- critical charge per drain node (zunatally/qcrit): every drain node of every cell,
+# every bench corner (one ngspice session each), writes reports/qcrit.md
+.PHONY: qcrit
+qcrit: venv pex-venv
+	$(PY) -m zunatally.qcrit
+
+# ---- Wp/Wn sizing sweep of the NORA gates (zunatally/sizing, use case 4): every alpha
+# 0.6-4.0 at every sizing.sweep_wn, generated, kit DRC, extracted, simulated at every
+# corner; writes reports/sizing.md, reports/sizing.png, build/sizing/. CI runs a 3-point
+# sweep (tests/test_sizing.py).
+.PHONY: sizing
+sizing: venv pex-venv
+	$(PY) -m zunatally.sizing -j $(JOBS)
+
+# ---- self-timed clock driver (zunatally/clockdrv, reports/clockdrv.md) -----------
+.PHONY: clockdrv
+clockdrv: venv pex-venv
+	$(PY) -m zunatally.clockdrv
+
+# ---- library views (zunatally/char, zunatally/views): the characteriser checked on kit
+# cells (reports/char_validation.md), then LEF, Liberty per corner and Verilog into lib/
+.PHONY: views datasheets
+views: venv
+	$(PY) -m zunatally.char.validate -j $(JOBS)
+	$(PY) -m zunatally.views -j $(JOBS)
+
+# one Markdown datasheet per cell with a layout picture, docs/cells/ (from the committed views)
+datasheets: venv
+	$(PY) -m zunatally.views.datasheet
+
+# ---- the 8-bit counter at transistor level (zunatally/counter/spice.py): the structural
+# netlist with every cell's extracted netlist in ngspice at every counter_spice corner,
+# against the count and Icarus; writes reports/counter8_spice.md
+.PHONY: counter-spice
+counter-spice: venv pex-venv
+	$(PY) -m zunatally.counter.spice --setup-sweep
+
+# ---- place and route (zunatally/pnr, use case 1): ORFS on the generated zuna_tally platform
+# (build/platform/zuna_tally), counter8 and the every-cell block, kit DRC/LVS, OpenSTA typ/slow.
+# pnr-compare adds counter8 on the kit's own cells (stock platform) and writes reports/counter8.md.
+.PHONY: pnr pnr-compare
+PNR_CORES ?= 2
+pnr: venv
+	$(PY) -m zunatally.pnr --cores $(PNR_CORES)
+
+pnr-compare: venv
+	$(PY) -m zunatally.pnr.compare --cores $(PNR_CORES)

@@ -96,6 +96,9 @@ class CellSpec:
     clock: Optional[str] = None                    # clock pin of dynamic and sequential cells
     family: str = ""
     sensitive_pairs: tuple = ()               # ((netA, netB), ...) own rule RH.SD
+    # storage of latch / seq cells, as Liberty states it (views, zunatally/char/seqmodel.py):
+    # {"enable": "CK", "data_in": "D"} (latch) or {"clocked_on": "CK", "next_state": "!R&(T^IQ)"} (ff)
+    state: dict = field(default_factory=dict)
 
 
 class Template:

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from .. import library
-from . import config, kitlib, ngspice, plan as _plan, waveform
+from . import clocked, config, kitlib, ngspice, plan as _plan, waveform
 from .netlist import instance, load as load_netlist
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -83,6 +83,14 @@ def simulate(cell, arc, corner, slew, load, workdir, shapes, th, source):
     return (d1 * 1e9, d2 * 1e9) if pos else (d2 * 1e9, d1 * 1e9)
 
 
+def simulate_clocked(cell, m, corner, slew, load, workdir, shapes, th, source, s):
+    """Clock -> output delays (cell_rise, cell_fall) in ns of a latch or
+    flip-flop at one point, with the characteriser's clock sequence."""
+    res = clocked.measure(load_netlist(cell, source), m, corner, th, shapes, [slew], [load], workdir,
+                          s["settle_limit"], s["max_step"] * 1e-12, s["seq_settle"] * 1e-9)
+    return res["d1"][0][0], res["d2"][0][0]
+
+
 def check(lib_path, corner, tol, cells=None, workdir=ROOT / "build" / "resim", source=None):
     """-> rows (cell, arc, quantity, table ns, simulated ns, diff, ok)."""
     s = config.settings()
@@ -99,8 +107,22 @@ def check(lib_path, corner, tol, cells=None, workdir=ROOT / "build" / "resim", s
         lib_arcs_ = arcs_by_cell.get(cell, [])
         if not lib_arcs_:
             continue
-        la = lib_arcs_[0]
+        # the first delay arc (latches and flip-flops list their constraints first)
+        la = next((a for a in lib_arcs_ if "cell_rise" in a and "cell_fall" in a), None)
+        if la is None:
+            continue
         p = _plan.plan(library.get(cell))
+        if p.seq is not None and la["related"] == p.seq.clock:
+            i1, i2, _ = la["cell_rise"]
+            x, y = math.sqrt(i1[3] * i1[4]), math.sqrt(i2[3] * i2[4])
+            sim = simulate_clocked(cell, p.seq, corner, x, y, Path(workdir) / corner.name / cell, shapes, th,
+                                   source, s)
+            for q, v in zip(("cell_rise", "cell_fall"), sim):
+                tab = interp(*la[q], x, y)
+                d = v / tab - 1 if tab else 1.0
+                rows.append((cell, f"{p.seq.clock}->{p.seq.output} {q} @ {x:.4f} ns, {y:.4f} pF", q, tab, v, d,
+                             abs(d) <= tol))
+            continue
         arc = next((a for a in p.arcs if a.related == la["related"] and a.output == la["output"]
                     and a.sense == la["sense"] and a.when == la["when"]), None)
         if arc is None:

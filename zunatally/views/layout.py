@@ -23,6 +23,7 @@ class CellLayout:
     boundary: kdb.DBox
     nets: dict        # net name -> {metal name: kdb.Region}
     metal: dict       # metal name -> kdb.Region of all shapes (merged)
+    cuts: dict        # via name (Via1..) -> kdb.Region of the cell's own cuts
     layout: object
     cell: object
 
@@ -65,7 +66,12 @@ def from_layout(ly, kc):
         reg = (kdb.Region(kc.begin_shapes_rec(ly.layer(*drw))) + kdb.Region(kc.begin_shapes_rec(ly.layer(*pin)))).merged()
         if not reg.is_empty():
             metal[name] = reg
-    return CellLayout(kc.name, dbu, prb, nets, metal, ly, kc)
+    cuts = {}
+    for k, v in enumerate(VIAS):
+        reg = kdb.Region(kc.begin_shapes_rec(ly.layer(*v))).merged()
+        if not reg.is_empty():
+            cuts[f"Via{k + 1}"] = reg
+    return CellLayout(kc.name, dbu, prb, nets, metal, cuts, ly, kc)
 
 
 @lru_cache(None)

@@ -2,7 +2,9 @@
 per cell. SIZE from the prBoundary; a pin's PORT is every Metal1/Metal2
 shape of the net its label sits on (merged, as rectangles); VDD/VSS are
 POWER/GROUND with SHAPE ABUTMENT; every other metal shape (other nets, and
-the Metal3+ of pin nets) is OBS. Deterministic: fixed order, fixed format."""
+the Metal3+ of pin nets) is OBS, and so are the cell's own via cuts: without
+them the router drops its Via1 onto a pin beside the cell's via, half
+overlapping it (V1.a and M2.c1 in the merged GDS). Deterministic: fixed order, fixed format."""
 import klayout.db as kdb
 
 from .. import library, rules
@@ -65,6 +67,9 @@ def macro(spec, cl, r):
         if not rest.is_empty():
             obs.append(f"    LAYER {m} ;")
             obs += _rect_lines(rest, dbu, "      ")
+    for v, reg in sorted(cl.cuts.items()):
+        obs.append(f"    LAYER {v} ;")
+        obs += _rect_lines(reg, dbu, "      ")
     if obs:
         out += ["  OBS"] + obs + ["  END"]
     out += [f"END {spec.name}", ""]

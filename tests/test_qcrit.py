@@ -1,0 +1,134 @@
+"""Critical charge per drain node (issue 8, use case 2).
+
+CI runs the bench on a representative subset (each cell's output nodes, its
+sensitive pairs and dynamic nodes, the keeper-removed copies, the kit baseline
+outputs) at every bench corner and compares it with the committed
+reports/qcrit.md, which `make qcrit` writes from the full run (every drain node).
+"""
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from zunatally import library
+from zunatally.qcrit import config, keeper, netlist, report, run, states
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORT = ROOT / "reports" / "qcrit.md"
+
+
+@pytest.fixture(scope="module")
+def subset():
+    return run.run_all(subset=True, progress=lambda s: None)
+
+
+@pytest.fixture(scope="module")
+def committed():
+    assert REPORT.is_file(), "reports/qcrit.md missing: run 'make qcrit'"
+    return REPORT.read_text()
+
+
+def _dynamic_cells():
+    return [n for n in library.names() if library.get(n).kind in run.DYN_KINDS]
+
+
+def test_keeper_removed_copy_is_flagged(subset):
+    dyn = _dynamic_cells()
+    assert dyn, "no dynamic cell in the library"
+    for cell in dyn:
+        for corner in subset.corners:
+            ks = [k for k in subset.keeper if k.cell == cell and k.corner == corner]
+            assert ks, f"{cell} {corner}: no keeper check ran"
+            for k in ks:
+                assert k.flagged, f"{cell} {corner} {k.node}: keeper removal not flagged ({k.detail})"
+
+
+def test_subset_matches_committed_table(subset, committed):
+    bad = report.compare(subset, committed)
+    assert not bad, "reports/qcrit.md is stale (run 'make qcrit'):\n" + "\n".join(bad[:20])
+
+
+def test_no_failed_simulation(subset):
+    fails = [r for r in subset.rows if r.qcrit in report.FAULTS]
+    assert not fails, f"{len(fails)} strikes whose transient did not finish, e.g. {fails[0]}"
+
+
+def test_netlist_sources_match_committed(subset, committed):
+    want = report.sources(committed)
+    for cell, (src, _) in subset.sources.items():
+        assert want.get(cell) == src, f"{cell}: netlist {src} here, {want.get(cell)} in reports/qcrit.md"
+
+
+def test_committed_table_covers_every_drain_node(committed):
+    """Every drain net (per drain type) of every cell, and every sensitive pair,
+    has rows at every bench corner; no row is FAIL."""
+    rows = report.table(committed)
+    have = {(c, n, s, co) for (c, n, s, st, co) in rows}
+    corners = config.load().corners
+    assert set(corners) >= {"typ", "slow"}
+    for name in library.names():
+        spec = library.get(name)
+        ins, _ = states.ports(spec)
+        dut = netlist.schematic(name)
+        if not dut.devices:
+            continue
+        nets = dut.drain_nets(ins)
+        want = [(n, k) for n, ks in nets.items() for k in ks]
+        want += [(f"{a}+{b}", k) for a, b in spec.sensitive_pairs for k in "np"
+                 if k in nets.get(a, ()) and k in nets.get(b, ())]
+        for (n, k), co in ((w, co) for w in want for co in corners):
+            assert (name, n, report.STRIKE[k], co) in have, f"reports/qcrit.md: no row for {name} {n} {k} at {co}"
+    assert not [k for k, v in rows.items() if v.startswith("FAIL")], "reports/qcrit.md holds FAIL rows"
+
+
+def test_committed_report_has_ratio_and_flags(committed):
+    m = re.search(r"^\| typ +\| .*$", committed.split("Hardened latch against the kit latch")[1], re.M)
+    assert m, "no DICE / kit latch ratio row"
+    keeper_part = committed.split("## Keeper check")[1].split("## Run time")[0]
+    assert "| NO" not in keeper_part
+
+
+# ---- the checks can fail -------------------------------------------------------------
+def _res(rows):
+    return SimpleNamespace(rows=rows, bench=SimpleNamespace(resolution=0.1, qmax=100.0))
+
+
+def _row(var, q, corner="typ"):
+    return run.Row("zt_x", var, "Y", "n", "eval A=0", corner, q)
+
+
+def test_keeper_check_fails_when_qcrit_does_not_drop():
+    same = keeper.check(_res([_row("", 10.0), _row("nokeeper", 9.95)]))
+    assert same and not same[0].flagged
+    lower = keeper.check(_res([_row("", 10.0), _row("nokeeper", 4.0)]))
+    assert lower[0].flagged
+    none = keeper.check(_res([_row("", 10.0), _row("nokeeper", "none")]))
+    assert not none[0].flagged
+
+
+def test_comparison_fails_on_a_moved_value(subset, committed):
+    r = next(x for x in subset.rows if not x.variant and isinstance(x.qcrit, float))
+    key = f"| {r.cell} "
+    lines = committed.splitlines()
+    for i, l in enumerate(lines):
+        cols = [c.strip() for c in l.strip().strip("|").split("|")]
+        if l.startswith(key) and len(cols) == len(report.HEAD) and cols[1] == r.node and \
+                cols[2] == report.STRIKE[r.kind] and cols[3] == r.state and cols[4] == r.corner:
+            cols[5] = f"{float(cols[5]) + 3 * subset.bench.resolution:.1f}"
+            lines[i] = "| " + " | ".join(cols) + " |"
+            break
+    else:
+        pytest.fail(f"row {r} not in reports/qcrit.md")
+    assert report.compare(subset, "\n".join(lines)), "a value moved by 3x the resolution was not caught"
+
+
+def test_extracted_devices_match_schematic_names():
+    """The extracted-to-schematic device matcher rejects a netlist whose devices
+    do not match (a keeper lost in extraction must not pass silently)."""
+    sch = netlist.schematic("zt_nand2_n")
+    ext = netlist.without_keeper(sch)
+    with pytest.raises(netlist.NetlistError):
+        netlist.match(sch.devices, ext.devices, set(sch.ports), "case")
+    nm, dm = netlist.match(sch.devices, sch.devices, set(sch.ports), "case")
+    assert all(nm[n] == n for n in nm)

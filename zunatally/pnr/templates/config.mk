@@ -1,0 +1,55 @@
+# ORFS platform "zuna_tally": the zuna-tally cells on the IHP SG13G2 kit.
+# Generated into build/platform/zuna_tally/ by zunatally/pnr/platform.py from
+# zunatally/pnr/templates/config.mk; the fields in at-signs are filled from the rule
+# table, the library (zunatally.library) and the kit paths. Do not edit the copy.
+export PROCESS = ihp-sg13g2
+
+# ---- technology and library views (kit files referenced where they lie)
+export TECH_LEF = @TECH_LEF@
+export SC_LEF = @SC_LEF@
+# Our Liberty goes in the corner variables, not ADDITIONAL_LIBS: ORFS
+# blackboxes every cell of ADDITIONAL_LIBS.
+export TYP_LIB_FILES = @TYP_LIB@
+export SLOW_LIB_FILES = @SLOW_LIB@
+export LIB_FILES ?= $(TYP_LIB_FILES)
+export GDS_FILES = @GDS@
+export CDL_FILE = @CDL@
+
+# no cell is excluded from the resizer by the platform; designs that must keep
+# their netlist mark it dont_touch (zunatally/pnr/templates/keep_netlist.tcl)
+export DONT_USE_CELLS ?=
+
+# ---- cells the flow inserts
+export TIEHI_CELL_AND_PORT = @TIEHI@
+export TIELO_CELL_AND_PORT = @TIELO@
+export MIN_BUF_CELL_AND_PORTS = @MIN_BUF@
+export HOLD_BUF_CELL = @MIN_BUF_CELL@
+export ABC_DRIVER_CELL = @MIN_BUF_CELL@
+export ABC_LOAD_IN_FF = 6.0
+export CTS_BUF_LIST ?= @CTS_BUF@
+# fillers only: every cell carries its own closed guard rings, so there are no
+# tap or decap cells
+export FILL_CELLS = @FILL@
+
+# ---- floorplan: own site, own tracks, own power grid
+export PLACE_SITE = @SITE@
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
+export IO_PLACER_V ?= Metal2
+export IO_PLACER_H ?= Metal3
+export MATCH_CELL_FOOTPRINT = 1
+
+# ---- place and route
+export PLACE_DENSITY ?= 0.60
+export MIN_ROUTING_LAYER ?= Metal2
+export MAX_ROUTING_LAYER ?= Metal5
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+export RCX_RULES = @KIT_ORFS@/rcx_patterns.rules
+
+# ---- GDS: kit layer properties and LEF/DEF layer map
+export KLAYOUT_TECH_FILE = @LYT@
+export GDS_LAYER_MAP = @MAP@
+
+export PWR_NETS_VOLTAGES ?= VDD @VDD@
+export GND_NETS_VOLTAGES ?= VSS 0.0
+export IR_DROP_LAYER ?= Metal1

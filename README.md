@@ -59,6 +59,95 @@ its automatic placer cannot build the closed-ring frame or uneven (dynamic)
 topologies. `klayout.db` adds only what PDKMaster does not export: prBoundary,
 pin shapes and pin texts.
 
+## Parasitic extraction and post-extraction equivalence
+
+`make extracted` extracts every cell with parasitics into `build/pex/` (never
+committed) and runs the equivalence bench (`zunatally/equiv/`), writing
+`reports/extracted.md`; `make test` reruns it (`tests/test_extracted.py`).
+
+**Extractor.** The primary extractor is klayout-pex (`kpex`, 2.5D analytical
+engine, RC mode), in its own venv `build/kpex-venv` because it needs Python
+>= 3.12 (`make pex-venv`, pinned in `requirements-pex.txt`). Why kpex and not
+Magic: kpex takes its connectivity and devices from the kit's KLayout LVS, the
+same extraction that signs the cells off, and its RC mode adds wire and contact
+resistances that Magic's `ext2spice` here does not give. Magic (the kit's
+`ihp-sg13g2.magicrc`, `ext2spice cthresh 0`) is kept in `zunatally/pex/magic.py`
+for comparison: `build/venv/bin/python -m zunatally.pex.compare` prints, for each
+port net, the total capacitance from both; Magic is 11 % to 44 % higher, most on
+the output nets (long Metal1 beside the rails), which agrees with this Magic
+version over-counting sidewall capacitance. kpex CC and RC totals agree. The
+bench runs on Magic netlists too: `python -m zunatally.equiv --pex magic:CC`.
+
+**Bench.** Each cell's extracted netlist (connected by port name: the
+extracted port order differs from the schematic's) runs in one ngspice session
+per corner (`equiv.corners` in the rule table: typ and slow), each output
+loaded by fan-out 3 of the extracted `zt_inv_x1`. The stimuli come from the
+kind and the Verilog model in Icarus, which gives the expected outputs: all
+input combinations (combinational), a precharge and an evaluate step for every
+data combination (dynamic; the precharge level is read from the model), or a
+one-bit-at-a-time walk taking every transition of the model's states (latches,
+sequential cells). A sample passes when it lies within 10 % of VDD of the rail
+the model expects, so logic value and full swing are one check. Tie and spare
+cells: outputs at their model's constants under fan-out 3 plus a 1 uA pull
+toward the other rail (DC); fill: DC supply current below 1 nA. Damaged copies
+(`zunatally/damage.py`, `equiv-*`) must fail it: an output node cut in the
+extracted netlist, two inputs swapped in the layout, a tie output cut, a fill
+with a rail-to-rail resistor.
+
+## Critical charge per drain node
+
+`make qcrit` (`python -m zunatally.qcrit`, code in `zunatally/qcrit/`) strikes
+every drain node of every cell with a double-exponential current pulse (tau and
+bisection resolution in the rule table, `radiation.*`): n-drains of nodes at 1,
+p-drains of nodes at 0, in every input state (dynamic cells during evaluate
+after a precharge, latches in hold), and on both nodes of each sensitive pair at
+once. The charge is bisected to the critical charge at which an output crosses
+VDD/2 (combinational, dynamic) or the stored value flips (latches). One ngspice
+session per corner runs everything through the control language (`alter`,
+`while`). Netlists: the extracted ones when klayout-pex runs (devices matched
+to the schematic names), else the schematic; the report says which. Beside
+Qcrit: the layout distance from the drain to its guard ring and to the drains
+of its sensitive-pair partner. Also benched: each dynamic cell without its
+keeper (must upset at a lower charge, damage `keeper-removed`) and the kit's
+`sg13g2_inv_1` / `sg13g2_dlhq_1` as the unhardened baseline. Result:
+`reports/qcrit.md`; CI (`tests/test_qcrit.py`) reruns output nodes, pairs,
+dynamic nodes and keeper copies and compares them with it.
+
+## Wp/Wn sizing sweep (use case 4)
+
+`make sizing` (`python -m zunatally.sizing`, code in `zunatally/sizing/`) sweeps
+alpha = Wp/Wn of the NORA gates from 0.6 to 4.0 in steps of 0.1 at each base
+width of `sizing.sweep_wn` and writes `reports/sizing.md` and `reports/sizing.png`
+(full figure, every point as CSV, all run files: `build/sizing/`). Each variant
+is a copy of the rule table in `build/sizing/alpha_<a>/wn<w>/rules.yaml`
+(`sizing.nora_wn` = Wn, `sizing.alpha` = alpha) handed to `python -m
+zunatally.build` through `ZT_RULES`; the committed table is never edited. The
+generated cells must pass the kit DRC, else that point is reported as not
+buildable; they are extracted with klayout-pex and simulated at every corner in
+a NORA chain where every stage drives three copies of the next stage (n-type
+drives p-type and vice versa). Delay, energy per cycle and PDP are plotted
+against alpha beside the paper's eq. (7), evaluated with Cj, Cg and Isat
+measured on the kit models. The optimum is reported beside the paper's
+1.2-1.3 as a comparison; `sizing.alpha` is changed by hand, by the lead.
+Options: `--alphas 1.0,2.5,4.0`, `--wn`, `--pairs ncell:pcell,...`, `--corners`,
+`-j N`. CI (`tests/test_sizing.py`) runs a 3-point sweep of one pair.
+
+## Place and route (use case 1)
+
+`make pnr` (`python -m zunatally.pnr`, code in `zunatally/pnr/`) generates the
+ORFS platform `zuna_tally` into `build/platform/zuna_tally/` from the templates
+in `zunatally/pnr/templates/` (own site and tracks, Metal1 followpins on a
+Metal2/Metal3 core ring, the library's tie/buffer/fill cells; the kit's tech
+LEF, `.lyt` and layer map referenced where they lie), then runs ORFS on
+`designs/counter8` and on a generated block with one instance of every cell
+(`designs/allcells`), and checks: 0 detailed-route violations, no router
+warning (pin access), every instance kept, kit DRC (`--no_density`) and LVS
+(`--run_mode=deep`) of the merged GDS against the routed netlist's CDL, OpenSTA
+at typ and slow. `make test` runs the same code (`tests/test_pnr.py`).
+`make pnr-compare` adds the same counter synthesised with the kit's cells on
+the stock platform and writes `reports/counter8.md`. Views come from `lib/`
+(or `$ZT_VIEWS`), else they are generated into `build/pnr/views`.
+
 ## Status
 
 See `reports/signoff.md` and the open issues.

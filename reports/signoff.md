@@ -6,17 +6,30 @@ verdict read from the log. Cells without devices get a geometric check instead
 of LVS. Area ratio: our area / the kit cell's area (kit rows are 3.78 um, ours
 5.04 um with closed guard rings and no tap cells).
 
-| cell       | size um     | area um2 | kit equivalent | area ratio | DRC errors | LVS        | pins    |
-|------------|-------------|----------|----------------|------------|------------|------------|---------|
-| zt_inv_x1  | 1.92 x 5.04 | 9.68     | sg13g2_inv_1   | 1.78       | 0          | match      | on grid |
-| zt_inv_x2  | 2.40 x 5.04 | 12.10    | sg13g2_inv_2   | 1.67       | 0          | match      | on grid |
-| zt_inv_x4  | 3.36 x 5.04 | 16.93    | sg13g2_inv_4   | 1.56       | 0          | match      | on grid |
-| zt_buf_x2  | 3.36 x 5.04 | 16.93    | sg13g2_buf_2   | 1.87       | 0          | match      | on grid |
-| zt_buf_x8  | 7.68 x 5.04 | 38.71    | sg13g2_buf_8   | 1.64       | 0          | match      | on grid |
-| zt_tiehi   | 1.92 x 5.04 | 9.68     | sg13g2_tiehi   | 1.33       | 0          | match      | on grid |
-| zt_tielo   | 1.92 x 5.04 | 9.68     | sg13g2_tielo   | 1.33       | 0          | match      | on grid |
-| zt_fill_x1 | 0.48 x 5.04 | 2.42     | sg13g2_fill_1  | 1.33       | 0          | no devices | on grid |
-| zt_fill_x2 | 0.96 x 5.04 | 4.84     | sg13g2_fill_2  | 1.33       | 0          | no devices | on grid |
-| zt_spare   | 4.80 x 5.04 | 24.19    | -              | -          | 0          | match      | on grid |
+| cell          | size um      | area um2 | kit equivalent  | area ratio | DRC errors | LVS        | pins    | RH deck |
+|---------------|--------------|----------|-----------------|------------|------------|------------|---------|---------|
+| zt_inv_x1     | 1.92 x 5.04  | 9.68     | sg13g2_inv_1    | 1.78       | 0          | match      | on grid | clean   |
+| zt_inv_x2     | 2.40 x 5.04  | 12.10    | sg13g2_inv_2    | 1.67       | 0          | match      | on grid | clean   |
+| zt_inv_x4     | 3.36 x 5.04  | 16.93    | sg13g2_inv_4    | 1.56       | 0          | match      | on grid | clean   |
+| zt_buf_x2     | 3.36 x 5.04  | 16.93    | sg13g2_buf_2    | 1.87       | 0          | match      | on grid | clean   |
+| zt_buf_x8     | 7.68 x 5.04  | 38.71    | sg13g2_buf_8    | 1.64       | 0          | match      | on grid | clean   |
+| zt_tiehi      | 1.92 x 5.04  | 9.68     | sg13g2_tiehi    | 1.33       | 0          | match      | on grid | clean   |
+| zt_tielo      | 1.92 x 5.04  | 9.68     | sg13g2_tielo    | 1.33       | 0          | match      | on grid | clean   |
+| zt_fill_x1    | 0.48 x 5.04  | 2.42     | sg13g2_fill_1   | 1.33       | 0          | no devices | on grid | clean   |
+| zt_fill_x2    | 0.96 x 5.04  | 4.84     | sg13g2_fill_2   | 1.33       | 0          | no devices | on grid | clean   |
+| zt_spare      | 4.80 x 5.04  | 24.19    | -               | -          | 0          | match      | on grid | clean   |
+| zt_nand2_n    | 2.88 x 5.04  | 14.52    | sg13g2_nand2_1  | 2.00       | 0          | match      | on grid | clean   |
+| zt_nor2_n     | 2.88 x 5.04  | 14.52    | sg13g2_nor2_1   | 2.00       | 0          | match      | on grid | clean   |
+| zt_nand2_p    | 2.88 x 5.04  | 14.52    | sg13g2_nand2_1  | 2.00       | 0          | match      | on grid | clean   |
+| zt_nor2_p     | 2.88 x 5.04  | 14.52    | sg13g2_nor2_1   | 2.00       | 0          | match      | on grid | clean   |
+| zt_aoi21_n    | 3.36 x 5.04  | 16.93    | sg13g2_a21oi_1  | 1.87       | 0          | match      | on grid | clean   |
+| zt_oai21_p    | 3.36 x 5.04  | 16.93    | sg13g2_o21ai_1  | 1.87       | 0          | match      | on grid | clean   |
+| zt_dice_latch | 10.56 x 5.04 | 53.22    | sg13g2_dlhq_1   | 1.73       | 0          | match      | on grid | clean   |
+| zt_tbit       | 25.44 x 5.04 | 128.22   | sg13g2_dfrbpq_1 | 2.62       | 0          | match      | on grid | clean   |
+| zt_sum2       | 11.04 x 5.04 | 55.64    | -               | -          | 0          | match      | on grid | clean   |
+| zt_ckinv_up   | 2.40 x 5.04  | 12.10    | sg13g2_inv_1    | 2.22       | 0          | match      | on grid | clean   |
+| zt_ckinv_dn   | 2.40 x 5.04  | 12.10    | sg13g2_inv_1    | 2.22       | 0          | match      | on grid | clean   |
+| zt_pgnand2    | 2.40 x 5.04  | 12.10    | sg13g2_nand2_1  | 1.67       | 0          | match      | on grid | clean   |
 
-Abutment array `zt_abut_array` (10 cells, each beside every other, N/FN/FS/S, rows sharing rails): kit DRC **0 errors**.
+Abutment array `zt_abut_array` (22 cells, each beside every other, N/FN/FS/S, rows sharing rails): kit DRC **0 errors**.
+Own RH deck (zunatally/checks/rhdeck.py: guard rings, fixed edges, drain rules) on the array: **clean**.
