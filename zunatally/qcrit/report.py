@@ -166,13 +166,17 @@ def table(text):
 def compare(res, committed_text):
     """Rows of a (full or subset) run against the committed table: list of
     mismatch messages. Numbers must agree within the bisection resolution; `> max`,
-    `-` and FAIL must agree exactly; a fresh row missing from the table is a mismatch."""
+    `-` and FAIL must agree exactly; a fresh row missing from the table is a mismatch.
+    A subset run's 'no state' rows are skipped: its states are a sample, the full
+    table's are all of them."""
     table_c = table(committed_text)
     tol = res.bench.resolution + 1e-9
     bad = []
     for r in res.rows:
         if r.variant:
             continue
+        if res.subset and r.state == "-":
+            continue        # the subset's few states happen not to reverse-bias this drain
         k = (r.cell, r.node, STRIKE[r.kind], r.state, r.corner)
         got = fmt_q(r.qcrit, res.bench.qmax)
         want = table_c.get(k)

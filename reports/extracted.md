@@ -44,9 +44,15 @@ from the other rail). Cells without logic get the DC test.
 | zt_oai21_p | dyn_p | slow | tran | 16 | 16 | pass | 100.0 | precharge/evaluate over all 8 data combinations |
 | zt_dice_latch | latch | typ | tran | 21 | 18 | pass | 99.7 | walk over 15 transitions, 3 output states |
 | zt_dice_latch | latch | slow | tran | 21 | 18 | pass | 99.6 | walk over 15 transitions, 3 output states |
-| zt_tbit | seq | typ | tran | 84 | 61 | FAIL | -100.0 | 12 fails, first: step 26 101: Q=1.199 V, model 0 |
-| zt_tbit | seq | slow | tran | 84 | 61 | FAIL | -99.6 | 9 fails, first: step 39 001: Q=1.076 V, model 0 |
+| zt_tbit | seq | typ | tran | 84 | 61 | pass | 100.0 | walk over 69 transitions, 3 output states |
+| zt_tbit | seq | slow | tran | 84 | 61 | pass | 100.0 | walk over 69 transitions, 3 output states |
 | zt_sum2 | comb | typ | tran | 33 | 99 | pass | 99.7 | all 32 input combinations |
 | zt_sum2 | comb | slow | tran | 33 | 99 | pass | 99.9 | all 32 input combinations |
+| zt_ckinv_up | comb | typ | tran | 3 | 3 | pass | 99.8 | all 2 input combinations |
+| zt_ckinv_up | comb | slow | tran | 3 | 3 | pass | 100.0 | all 2 input combinations |
+| zt_ckinv_dn | comb | typ | tran | 3 | 3 | pass | 100.0 | all 2 input combinations |
+| zt_ckinv_dn | comb | slow | tran | 3 | 3 | pass | 98.6 | all 2 input combinations |
+| zt_pgnand2 | comb | typ | tran | 5 | 5 | pass | 100.0 | all 4 input combinations |
+| zt_pgnand2 | comb | slow | tran | 5 | 5 | pass | 100.0 | all 4 input combinations |
 
-36 of 38 cell-corner runs pass.
+44 of 44 cell-corner runs pass.
