@@ -47,12 +47,26 @@ def _key(*parts):
 class Job:
     """One ngspice session; `run()` returns the family's result (cached)."""
 
-    def __init__(self, cell, corner, family, ctx):
-        self.cell, self.corner, self.family, self.ctx = cell, corner, family, ctx
+    def __init__(self, cell, corner, family, ctx, part=None):
+        # part: the data pin of a constraint job (one session per pin, so the bisections
+        # of a large flip-flop run side by side)
+        self.cell, self.corner, self.family, self.ctx, self.part = cell, corner, family, ctx, part
+
+    @property
+    def name(self):
+        return self.family + (f"_{self.part}" if self.part else "")
 
     @property
     def label(self):
-        return f"{self.cell} {self.corner.name} {self.family}"
+        return f"{self.cell} {self.corner.name} {self.name}"
+
+    @property
+    def cost(self):
+        """Rough ngspice time, to start the longest sessions first."""
+        p, nl = self.ctx["plans"][self.cell], self.ctx["netlists"][self.cell]
+        devices = sum(1 for l in nl.text.splitlines() if l[:1] in "XxMm")
+        per = {"constraint": 60, "clocked": 12, "timing": 1.0 * max(1, len(p.arcs))}
+        return devices * per.get(self.family, 0.1)
 
     def run(self):
         ctx = self.ctx
@@ -66,13 +80,13 @@ class Job:
         work.mkdir(parents=True, exist_ok=True)
         key = _key(ctx["code"], nl.text, self.corner.__dict__, th, slews, loads, shapes, self.family,
                    [a.__dict__ for a in p.arcs], p.states, ctx["settings"], ctx["cindex"],
-                   p.seq.__dict__ if p.seq else None)
-        cache = work / f"{self.family}.json"
+                   p.seq.__dict__ if p.seq else None, self.part)
+        cache = work / f"{self.name}.json"
         if cache.is_file():
             d = json.loads(cache.read_text())
             if d.get("key") == key:
                 return d["result"], True
-        wd = work / self.family
+        wd = work / self.name
         if self.family == "timing":
             res = delay.measure(nl, p.arcs, self.corner, th, shapes, slews, loads, wd,
                                 ctx["settings"]["settle_limit"], ctx["settings"]["max_step"] * 1e-12)
@@ -95,7 +109,7 @@ class Job:
             st = ctx["settings"]
             res = setup_hold.measure(nl, p.seq, self.corner, th, shapes, ctx["cindex"], wd,
                                      st["constraint_resolution"] * 1e-12, st["pushout"], st["seq_settle"] * 1e-9,
-                                     st["max_step"] * 1e-12)
+                                     st["max_step"] * 1e-12, pins=[self.part] if self.part else None)
         else:
             raise CharError(f"unknown family {self.family}")
         cache.write_text(json.dumps({"key": key, "result": res}))
@@ -141,15 +155,29 @@ def characterise(cells, corners, jobs=2, source=None, out=OUT, quiet=False, netl
                                         ctx["out"] / c.name / "_driver") for c in corners}
             for n, f in futs.items():
                 ctx["shapes"][n] = f.result()
-        todo = [Job(cell, c, fam, ctx) for c in corners for cell in cells for fam in ctx["plans"][cell].families]
-        # longest first: timing sessions dominate
-        todo.sort(key=lambda j: (j.family != "timing", -len(ctx["plans"][j.cell].arcs)))
+        todo = []
+        for c in corners:
+            for cell in cells:
+                p = ctx["plans"][cell]
+                for fam in p.families:
+                    if fam == "constraint":
+                        todo += [Job(cell, c, fam, ctx, pin) for pin in p.seq.data]
+                    else:
+                        todo.append(Job(cell, c, fam, ctx))
+        todo.sort(key=lambda j: -j.cost)      # longest first
         futs = [(j, pool.submit(_timed, j)) for j in todo]
         results = {}
         for k, (j, f) in enumerate(futs, 1):
             res, cached, dt = f.result()
-            results[(j.cell, j.corner.name, j.family)] = res
+            key = (j.cell, j.corner.name, j.family)
+            if j.part:
+                results.setdefault(key, {}).update(res)
+            else:
+                results[key] = res
             say(f"[{k}/{len(futs)}] {j.label:<36} {'cached' if cached else f'{dt:6.1f} s'}")
+    for (cell, cn, fam), res in results.items():
+        if fam == "constraint":      # pins in the cell's order, whatever order the jobs ended in
+            results[(cell, cn, fam)] = {pin: res[pin] for pin in ctx["plans"][cell].seq.data}
     out_all = {}
     for cell in cells:
         for c in corners:

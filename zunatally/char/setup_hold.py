@@ -200,9 +200,10 @@ def _contexts(m, pin, new, phase):
     return sorted(ctx, key=lambda c: c[2] == c[1])
 
 
-def measure(nl, m, corner, th, shapes, index, workdir, resolution, pushout, settle, max_step):
+def measure(nl, m, corner, th, shapes, index, workdir, resolution, pushout, settle, max_step, pins=None):
     """-> {pin: {"setup": {"rise": 4x4, "fall": 4x4}, "hold": {...}}} in ns;
-    index: (constrained pin slews, clock slews) in ns."""
+    index: (constrained pin slews, clock slews) in ns; pins: the data pins to
+    constrain (default all)."""
     d_idx, c_idx = index
     nets = {"VDD": "vdd0", "VSS": "0", m.output: "q"}
     src = []
@@ -215,7 +216,7 @@ def measure(nl, m, corner, th, shapes, index, workdir, resolution, pushout, sett
     out = {}
     fast = d_idx[0] * 1e-9
     with ngspice.Session(deck, workdir, "constraint.sp") as ses:
-        for pin in m.data:
+        for pin in pins or m.data:
             for phase in ("setup", "hold"):
                 for new, key in ((1, "rise"), (0, "fall")):
                     tab = []

@@ -99,7 +99,7 @@ def run(cfg, corner, timing="staggered", fixed_times=None, early=None, tag=None,
     early = early or {}
     cells = ({g.cell for g in gates} | {REG_CELL}
              | {c for _, c, _ in driver.instances(S, cfg.chain, early, cfg.ole_slow)})
-    ports, incs = netlists.load(cells, source, run_dir)
+    ports, incs = netlists.load(cells, source, run_dir, cfg.pex_mode)
 
     t_cycle = [(c + 1) * T for c in range(cfg.cycles)]
     tstop = t_cycle[-1] + T
@@ -148,7 +148,7 @@ def run(cfg, corner, timing="staggered", fixed_times=None, early=None, tag=None,
     text = string.Template((HERE / "decks" / "bench.sp.tmpl").read_text()).substitute(
         what=f"n={n}, {S} NORA stages, {cfg.cycles} AE cycles" + (f", early precharge {early}" if early else ""),
         corner=corner, model=cc["model"], vdd=vdd, temp=cc["temp"], timing=timing,
-        source=netlists.description(source), includes="\n".join(incs), stage_supplies="\n".join(sup),
+        source=netlists.description(source, cfg.pex_mode), includes="\n".join(incs), stage_supplies="\n".join(sup),
         ae_pwl=_pwl(ae), data_sources="\n".join(data), register="\n".join(reg), driver_subckt=sub,
         driver_conn=" ".join(dconn), fixed_clocks=fixed, tree="\n".join(tr_lines), loads="\n".join(loads),
         tstop=f"{tstop:.6g}", max_step=f"{cfg.max_step:.3g}", wave=wave.name, vectors=" ".join(vec_names))

@@ -18,6 +18,7 @@ class Config:
     stages: int
     chain: int
     netlist: str
+    pex_mode: str
     corners: list
     period: float
     cycles: int
@@ -41,6 +42,7 @@ def load(r=None):
     checks = {"n": lambda v: isinstance(v, int) and v >= 2 and not v & (v - 1),
               "delay_chain": lambda v: isinstance(v, int) and v >= 1 and v % 2 == 1,
               "netlist": lambda v: v in ("extracted", "schematic"),
+              "pex_mode": lambda v: v in ("CC", "RC"),
               "corners": lambda v: isinstance(v, list) and v and all(x in r["corners"] for x in v),
               "period": _pos, "cycles": lambda v: isinstance(v, int) and v >= 3,
               "slew": _pos, "max_step": _pos, "edge_frac": lambda v: _pos(v) and v < 0.5,
@@ -52,7 +54,7 @@ def load(r=None):
         if not ok(c[k]):
             raise ConfigError(f"{RULES}: bad value for 'clockdrv.{k}': {c[k]!r}")
     return Config(n=c["n"], stages=tree.stages_for(c["n"]), chain=c["delay_chain"], netlist=c["netlist"],
-                  corners=list(c["corners"]), period=float(c["period"]), cycles=c["cycles"],
+                  pex_mode=c["pex_mode"], corners=list(c["corners"]), period=float(c["period"]), cycles=c["cycles"],
                   slew=float(c["slew"]), max_step=float(c["max_step"]), edge_frac=float(c["edge_frac"]),
                   ole_slow=c["ole_slow"], fixed_slew=float(c["fixed_slew"]),
                   corner_table=dict(r["corners"]))

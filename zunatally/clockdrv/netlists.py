@@ -35,16 +35,17 @@ def _gds(cell):
     return g
 
 
-def load(cells, source, run_dir):
+def load(cells, source, run_dir, mode=None):
     """-> (ports: cell -> port order, include lines). Schematics are collected in
-    <run_dir>/cells.sp; extracted netlists are included where they lie."""
+    <run_dir>/cells.sp; extracted netlists (the primary extractor in `mode`, CC or
+    RC) are included where they lie."""
     if source not in SOURCES:
         raise NetlistError(f"rules/sg13g2_rh.yaml: clockdrv.netlist '{source}' is not one of {', '.join(SOURCES)}")
     ports, incs, texts = {}, [], []
     for c in sorted(set(cells)):
         if source == "extracted":
             with _LOCK:              # one extraction of a cell at a time in this process
-                p = pex.extract(_gds(c), c)
+                p = pex.extract(_gds(c), c, mode=mode)
             ports[c] = pex.subckt_ports(p, c)
             incs.append(f".include {Path(p).resolve()}")
         else:
@@ -61,6 +62,6 @@ def load(cells, source, run_dir):
     return ports, incs
 
 
-def description(source):
-    return {"extracted": "extracted netlists (zunatally.pex primary extractor, layout parasitics)",
+def description(source, mode=None):
+    return {"extracted": f"extracted netlists (zunatally.pex primary extractor, mode {mode}, layout parasitics)",
             "schematic": "hand-written schematics (cells/<cell>/<cell>.cdl), no layout parasitics"}[source]

@@ -17,7 +17,7 @@ def render(cfg, results, walls, source):
          f"{len(tree.build(cfg.n)[0])} cells: n-type zt_nand2_n/zt_nor2_n/zt_aoi21_n on CK, "
          f"p-type zt_nor2_p/zt_oai21_p on CKN), fed by a register of D-latches on AE, the final carries "
          f"caught by D-latches on OLE.", "",
-         f"Cell netlists: {netlists.description(source)}. AE period {cfg.period * 1e9:g} ns, "
+         f"Cell netlists: {netlists.description(source, cfg.pex_mode)}. AE period {cfg.period * 1e9:g} ns, "
          f"{cfg.cycles} cycles (first one warm-up); data alternate V1 (a=all 1, b=0, cin=1: every tree node "
          f"evaluates) and V2 (a=0, b=all 1, cin=0: every register output and carry toggles). "
          f"Thresholds: edge_frac = {cfg.edge_frac} of VDD (rules/sg13g2_rh.yaml, clockdrv).", ""]

@@ -91,7 +91,7 @@ def main(argv=None):
     cells |= {bench.REG_CELL} | {c for _, c, _ in driver.instances(cfg.stages, cfg.chain, None, cfg.ole_slow)}
     t = time.time()
     (bench.OUT).mkdir(parents=True, exist_ok=True)
-    netlists.load(cells, source, bench.OUT)       # extract once, before the parallel runs
+    netlists.load(cells, source, bench.OUT, cfg.pex_mode)       # extract once, before the parallel runs
     print(f"[netlists] {len(cells)} cells, {source} ({time.time() - t:.0f} s)")
     results, walls = {}, {"netlists": time.time() - t}
     with ThreadPoolExecutor(max_workers=len(corners)) as ex:

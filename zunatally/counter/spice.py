@@ -54,7 +54,7 @@ def config(r=None):
     checks = {"netlist": lambda v: isinstance(v, str) and (ROOT / v).is_file(),
               "corners": lambda v: isinstance(v, list) and v and all(x in r["corners"] for x in v),
               "cycles": lambda v: isinstance(v, int) and v >= 4, "seed": lambda v: isinstance(v, int),
-              "solver": lambda v: v in ("sparse", "klu"),
+              "solver": lambda v: v in ("sparse", "klu"), "pex_mode": lambda v: v in ("CC", "RC"),
               "slew": pos, "max_step": pos, "sample_before_eval": pos,
               **{k: pos for k in TIMING}}
     for k, ok in checks.items():
@@ -67,7 +67,7 @@ def config(r=None):
                          f"before PHI rises (precharge {c['precharge']!r})")
     s = dict(c)
     s["period"] = sum(c[k] for k in TIMING[1:])
-    s["pex_tool"], s["pex_mode"] = pex.primary(r)
+    s["pex_tool"] = pex.primary(r)[0]
     s["swing_tol"], s["fanout"], s["load_cell"] = r["equiv.swing_tol"], r["equiv.fanout"], r["equiv.load_cell"]
     return s
 
