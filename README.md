@@ -77,6 +77,10 @@ port net, the total capacitance from both; Magic is 11 % to 44 % higher, most on
 the output nets (long Metal1 beside the rails), which agrees with this Magic
 version over-counting sidewall capacitance. kpex CC and RC totals agree. The
 bench runs on Magic netlists too: `python -m zunatally.equiv --pex magic:CC`.
+The cell bench uses RC netlists; the block-level benches (clock driver, counter at
+transistor level) use kpex CC netlists (`clockdrv.pex_mode`, `counter_spice.pex_mode`):
+there RC made ngspice ~5x slower for margins that moved by at most 4 ps (numbers in
+the rule table's comments).
 
 **Bench.** Each cell's extracted netlist (connected by port name: the
 extracted port order differs from the schematic's) runs in one ngspice session
