@@ -6,8 +6,10 @@ usage: python -m zunatally.damage [--report] [name ...]
   --report  also write reports/damage.md (table: damage, cell, what, check, verdict)
 """
 import importlib.util
+import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -393,6 +395,37 @@ def run(d: Damage):
     return ok, detail
 
 
+def run_all(damages, jobs=None, progress=None):
+    """-> {name: (caught, detail)}. The copies are made one after the other (the
+    generator is not made for threads); the checks, external tools, run side by
+    side on `jobs` workers (default: the CPUs this process may use)."""
+    jobs = jobs or len(os.sched_getaffinity(0))
+    made, out = {}, {}
+    for d in damages:
+        w = OUT / d.name
+        w.mkdir(parents=True, exist_ok=True)
+        try:
+            made[d.name] = (d.make(w), w)
+        except Exception as e:          # a damage that cannot be made is not caught
+            out[d.name] = (False, f"damage not made: {type(e).__name__}: {e}")
+
+    def check(d):
+        paths, w = made[d.name]
+        try:
+            return d.caught(paths, w)
+        except Exception as e:
+            return False, f"check failed to run: {type(e).__name__}: {e}"
+
+    todo = [d for d in damages if d.name in made]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {d.name: ex.submit(check, d) for d in todo}
+        for k, d in enumerate(todo, 1):
+            out[d.name] = futs[d.name].result()
+            if progress:
+                progress(k, len(todo), d, *out[d.name])
+    return out
+
+
 def main(argv=None):
     args = list(argv if argv is not None else sys.argv[1:])
     report = "--report" in args
@@ -402,17 +435,11 @@ def main(argv=None):
         print(f"error: unknown damage {unknown[0]!r} (known: {', '.join(d.name for d in DAMAGES)})", file=sys.stderr)
         return 2
     todo = [d for d in DAMAGES if not names or d.name in names]
-    bad = 0
-    rows = []
-    for k, d in enumerate(todo, 1):
-        try:
-            ok, detail = run(d)
-        except Exception as e:          # a damage that cannot be made is not caught
-            ok, detail = False, f"damage not made: {type(e).__name__}: {e}"
-        bad += not ok
-        rows.append((d, ok, detail))
-        print(f"[{k}/{len(todo)}] {d.name:<18} {d.cell:<13} {'caught' if ok else 'NOT CAUGHT'} by {d.check}: {detail}",
-              flush=True)
+    say = lambda k, n, d, ok, detail: print(f"[{k}/{n}] {d.name:<18} {d.cell:<13} "
+                                            f"{'caught' if ok else 'NOT CAUGHT'} by {d.check}: {detail}", flush=True)
+    got = run_all(todo, progress=say)
+    rows = [(d, *got[d.name]) for d in todo]
+    bad = sum(not ok for _, ok, _ in rows)
     head = ("damage", "cell", "what", "catching check", "verdict")
     table = [head] + [(d.name, d.cell, d.what, d.check, ("caught: " if ok else "NOT CAUGHT: ") + detail)
                       for d, ok, detail in rows]

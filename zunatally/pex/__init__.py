@@ -5,6 +5,7 @@ Magic, kept for comparison). `extract()` caches by content: a netlist is only
 re-extracted when the GDS bytes, the tool, its mode or its pinned version change.
 Extracted netlists never leave build/.
 """
+import fcntl
 import hashlib
 import re
 from pathlib import Path
@@ -48,10 +49,14 @@ def extract(gds, top, out_dir=None, tool=None, mode=None):
         raise PexError(f"{gds}: GDS not found")
     key = hashlib.sha256(gds.read_bytes() + f"|{top}|{tool}|{mode}|{mod.version()}".encode()).hexdigest()
     net, stamp = out_dir / f"{top}.spice", out_dir / f"{top}.key"
-    if net.is_file() and stamp.is_file() and stamp.read_text() == key:
-        return net
-    mod.run(gds, top, out_dir / "run" / top, net, mode)
-    stamp.write_text(key)
+    # benches running side by side share this cache: one extraction of a cell at a time
+    with open(out_dir / f"{top}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if net.is_file() and stamp.is_file() and stamp.read_text() == key:
+            return net
+        stamp.unlink(missing_ok=True)
+        mod.run(gds, top, out_dir / "run" / top, net, mode)
+        stamp.write_text(key)
     return net
 
 
