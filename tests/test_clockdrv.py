@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from zunatally import rules
-from zunatally.clockdrv import config, driver, proof, run, tree
+from zunatally.clockdrv import config, driver, run, tree
 
 ROOT = Path(__file__).resolve().parent.parent
 EARLY = {2: "zt_inv_x2"}      # fast rising output: CLK2's predischarge edge right after CLK1 falls

@@ -7,8 +7,8 @@ the kit's DRC (--no_density) and matching the routed netlist in the kit's LVS
 Damaged copies must make each check fail."""
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from types import SimpleNamespace
 
 import klayout.db as kdb
 import pytest
@@ -33,7 +33,11 @@ def plat(views):
 
 @pytest.fixture(scope="module")
 def results(views, plat):
-    return {n: pnr.run_design(n, views, plat, "gds", cores=2, say=lambda *a, **k: None) for n in flow.DESIGNS}
+    # the designs side by side: much of a flow runs on one core
+    with ThreadPoolExecutor(max_workers=len(flow.DESIGNS)) as ex:
+        futs = {n: ex.submit(pnr.run_design, n, views, plat, "gds", cores=2, say=lambda *a, **k: None)
+                for n in flow.DESIGNS}
+        return {n: f.result() for n, f in futs.items()}
 
 
 @pytest.mark.parametrize("name", list(flow.DESIGNS))

@@ -105,10 +105,21 @@ def main(argv=None):
         return rc
     gdsdir = BUILD / "gds"
     tasks = []
+    # kit DRC of every cell on its own: one run on a sheet of the cells set apart
+    # (the deck's start-up is most of a small cell's time), verdicts per cell
+    sheet_gds = [gdsdir / f"{n}.gds" for n in names]
+    sheet_key = sha(*sheet_gds, Path(drc.__file__), extra="drc-sheet " + " ".join(names))
+    sheet = {}
+
+    def sheet_drc():
+        if not sheet:
+            sheet.update(cached("drc-sheet" + ("" if not a.cells else "-" + "-".join(names)), sheet_key,
+                                lambda: {"cells": drc.run_sheet(list(zip(names, sheet_gds)), BUILD / "drc" / "sheet")}))
+        return sheet
+
+    tasks.append(("all cells", "DRC", sheet_drc))
     for n in names:
         g = gdsdir / f"{n}.gds"
-        tasks.append((n, "DRC", lambda n=n, g=g: cached(
-            f"drc-{n}", sha(g, Path(drc.__file__), extra="drc"), lambda: drc.run(g, BUILD / "drc" / n, n))))
         if has_devices(schematic(n)):
             tasks.append((n, "LVS", lambda n=n, g=g: cached(
                 f"lvs-{n}", sha(g, schematic(n), Path(lvs.__file__), extra="lvs"),
@@ -118,9 +129,10 @@ def main(argv=None):
         tasks.append((n, "PINS", lambda n=n, g=g: pin_result(g, n, r)))
         tasks.append((n, "RH", lambda n=n, g=g: rhdeck.run(g, n, r=r)))
     if not a.cells:
+        # the array's DRC is the longest task: first, so the others fill the other CPUs
         arr = BUILD / "array" / "zt_abut_array.gds"
         array.build(gdsdir / "zuna_tally.gds", arr, names, r["template.row_height"])
-        tasks.append((array.TOP, "DRC", lambda: cached(
+        tasks.insert(0, (array.TOP, "DRC", lambda: cached(
             "drc-array", sha(arr, Path(drc.__file__), extra="drc"), lambda: drc.run(arr, BUILD / "drc" / array.TOP, array.TOP))))
         tasks.append((array.TOP, "RH", lambda: rhdeck.run(arr, array.TOP, pairs=(), r=r)))
     results = {}
@@ -135,11 +147,20 @@ def main(argv=None):
             n, chk = futs[f]
             ts, res, te = f.result()
             done += 1
+            tag = "cached" if res.get("cached") else f"{te - ts:5.1f} s"
+            if n == "all cells":
+                for c, cr in res["cells"].items():
+                    results[(c, "DRC")] = cr
+                bad = [c for c, cr in res["cells"].items() if not cr["ok"]]
+                print(f"[{done}/{total}] {n:<16} DRC  {'ok  ' if not bad else 'FAIL'} "
+                      + (f"{len(res['cells'])} cells, 0 errors" if not bad else
+                         "; ".join(f"{c}: {res['cells'][c]['errors']} errors {','.join(res['cells'][c].get('rules', []))}"
+                                   for c in bad)) + f" ({tag})", flush=True)
+                continue
             results[(n, chk)] = res
             what = (f"{res['errors']} errors" if chk == "DRC" else res.get("verdict"))
             if chk == "DRC" and res["errors"]:
                 what += " " + ",".join(res["rules"])
-            tag = "cached" if res.get("cached") else f"{te - ts:5.1f} s"
             print(f"[{done}/{total}] {n:<16} {chk:<4} {'ok  ' if res['ok'] else 'FAIL'} {what} ({tag})",
                   flush=True)
     print(f"checks done in {time.time() - t0:.1f} s")

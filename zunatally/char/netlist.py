@@ -8,7 +8,6 @@ The kit's own cells (validation only) come from the kit's SPICE netlist.
 CDL writes transistors as M lines; in the kit's ngspice models sg13_lv_nmos /
 sg13_lv_pmos are subcircuits, so M lines become X lines.
 """
-import re
 from dataclasses import dataclass
 from pathlib import Path
 

@@ -70,7 +70,6 @@ class Job:
 
     def run(self):
         ctx = self.ctx
-        spec = ctx["specs"][self.cell]
         p = ctx["plans"][self.cell]
         nl = ctx["netlists"][self.cell]
         th = ctx["th"]

@@ -16,7 +16,6 @@ Pass:
   data, hold: the old one).
 The constraint is the smallest passing offset (setup: data before clock
 positive; hold: data after clock positive), to `resolution`."""
-from pathlib import Path
 
 from . import ngspice
 from .clocked import _assign, _launch_levels

@@ -7,7 +7,6 @@ and reads the kit cells 7-18 % fast at mid table (reports/char_validation.md).
 A shape is a list of (t, v) with v in [0, 1] rising, t = 0 at the lower slew
 threshold and t = 1 at the upper one."""
 import json
-from functools import lru_cache
 from pathlib import Path
 
 from . import ngspice

@@ -22,7 +22,6 @@ precharge, plus clock energy = VDD * charge the DUT clock inputs take while
 their clock is high (what a clock buffer would draw from VDD for them).
 """
 import itertools
-import re
 import shutil
 import subprocess
 from dataclasses import dataclass

@@ -8,7 +8,6 @@ sg13_lv_nmos / sg13_lv_pmos at one corner (one session):
   extracted W, AD, PD), held off, drain swung over VDD, / VDD / W. Junction
   plus gate-drain overlap: what that drain adds to the node it drives.
 """
-import re
 import shutil
 import subprocess
 from pathlib import Path

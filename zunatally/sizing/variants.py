@@ -8,7 +8,7 @@ at import time, so the generator runs as its own process).
 A cell's DRC verdict and extracted netlist are cached by the bytes of its
 GDS (build/sizing/cells/<cell>/<hash>/): an n-type cell does not change with
 alpha, so it is checked and extracted once per Wn. The cells of a variant
-that are not yet cached share one kit DRC run (placed GAP apart in one top
+that are not yet cached share one kit DRC run (checks.drc.run_sheet: placed apart in one top
 cell); each violation goes to the cell the report files it under (the kit deck
 reports hierarchically); one filed under the top cell fails every cell of the run."""
 import fcntl
@@ -22,8 +22,6 @@ from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as kdb
-import klayout.rdb as rdb
 import yaml
 
 from .. import kit, pex, rules
@@ -32,7 +30,6 @@ from ..checks import drc
 ROOT = Path(__file__).resolve().parent.parent.parent
 OUT = ROOT / "build" / "sizing"
 CACHE_FORMAT = b"sizing-cell-v2"   # change when the cached verdict's meaning changes
-GAP = 5.0   # um between cells in the DRC top cell: far beyond any kit spacing rule
 
 
 class VariantError(Exception):
@@ -118,48 +115,15 @@ def _locked(paths):
         yield
 
 
-def _items(path):
-    """-> [(rule, cell the violation is reported in)] of a kit DRC report."""
-    db = rdb.ReportDatabase("")
-    db.load(str(path))
-    return [(db.category_by_id(it.category_id()).name(), db.cell_by_id(it.cell_id()).name())
-            for it in db.each_item()]
-
-
 def _drc_batch(items, run_dir):
     """items: [(cell, gds)] -> {cell: "" clean | reason}; one kit DRC run."""
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("zt_sizing_drc")
-    x = 0.0
-    for cell, g in items:
-        src = kdb.Layout()
-        src.read(str(g))
-        sc = src.cell(cell)
-        c = ly.create_cell(cell)
-        c.copy_tree(sc)
-        bb = sc.dbbox()
-        dx = x - bb.left
-        top.insert(kdb.DCellInstArray(c.cell_index(), kdb.DTrans(dx, 0)))
-        x += bb.width() + GAP
-    run_dir = Path(run_dir)
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    o = kdb.SaveLayoutOptions()
-    o.gds2_write_timestamps = False
-    gds = run_dir / "zt_sizing_drc.gds"
-    ly.write(str(gds), o)
-    res = drc.run(gds, run_dir, topcell="zt_sizing_drc")
-    if res["errors"] is None:
-        raise VariantError(f"{run_dir}: kit DRC gave no verdict: {res.get('note', 'no report')}")
-    viol = {c: [] for c, _ in items}
-    for db in sorted(run_dir.glob("*.lyrdb")):
-        for rule, where in _items(db):
-            # an item reported in the top cell (between cells) fails every cell of the run
-            for c in ([where] if where in viol else list(viol)):
-                viol[c].append(rule)
-    return {c: "" if not v else f"kit DRC: {len(v)} violations ({', '.join(sorted(set(v)))})"
-            for c, v in viol.items()}
+    res = drc.run_sheet(items, run_dir, top="zt_sizing_drc")
+    out = {}
+    for c, r in res.items():
+        if r["errors"] is None:
+            raise VariantError(f"{run_dir}: kit DRC gave no verdict: {r.get('note', 'no report')}")
+        out[c] = "" if r["ok"] else f"kit DRC: {r['errors']} violations ({', '.join(r['rules'])})"
+    return out
 
 
 def make(wn, alpha, pairs, out=OUT):

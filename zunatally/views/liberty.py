@@ -5,7 +5,7 @@ from the prBoundary, pg_pins, pins with direction / capacitance / function,
 NLDM delay and transition tables, internal power, leakage per state.
 Deterministic: fixed order and fixed float formats, no dates."""
 from ..char import kitlib, netlist as _netlist
-from .. import library, rules
+from .. import library
 
 LIBNAME = "zuna_tally"
 
