@@ -17,6 +17,7 @@ usage: python -m zunatally.counter.spice [--corners typ,slow] [--netlist F.v]
        [--cycles N] [--seed S] [--report PATH]
 """
 import argparse
+import os
 import random
 import re
 import subprocess
@@ -159,10 +160,13 @@ def top_level(net, settings):
             specs[c] = library.get(c)
         except library.UnknownCell:
             raise SpiceError(f"{net}: cell '{c}' is not in the library")
-    for c in cells + [settings["load_cell"]]:
-        if c not in nets:
-            p = pex.extract(cell_gds(c), c, tool=settings["pex_tool"], mode=settings["pex_mode"])
-            nets[c] = (p, pex.subckt_ports(p, c))
+    todo = list(dict.fromkeys(cells + [settings["load_cell"]]))
+    gds = {c: cell_gds(c) for c in todo}          # the generator, one cell after the other
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:    # extractions side by side
+        paths = dict(zip(todo, ex.map(lambda c: pex.extract(gds[c], c, tool=settings["pex_tool"],
+                                                             mode=settings["pex_mode"]), todo)))
+    for c in todo:
+        nets[c] = (paths[c], pex.subckt_ports(paths[c], c))
     seen = {}
     lines = []
     for cell, name, pins in insts:
