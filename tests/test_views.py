@@ -17,7 +17,7 @@ from zunatally.views import __main__ as views, layout, lefcheck
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = config.corners()
 COMMITTED = views.paths(ROOT / "lib", CORNERS)
-JOBS = int(os.environ.get("JOBS", os.cpu_count() or 2))
+JOBS = int(os.environ.get("JOBS", len(os.sched_getaffinity(0))))
 
 
 @pytest.fixture(scope="module")

@@ -83,7 +83,7 @@ def pin_result(gds, cell, r):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--no-report", action="store_true")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
