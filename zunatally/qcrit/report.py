@@ -1,6 +1,7 @@
 """reports/qcrit.md: the table, the kit baseline ratio, the keeper check, the run time.
 `table(text)` reads the main table back (for the CI comparison)."""
 import os
+import re
 
 HEAD = ("cell", "node", "strike", "state", "corner", "Qcrit fC", "drain to ring um", "partner", "to partner um")
 STRIKE = {"n": "n-drain (node at 1)", "p": "p-drain (node at 0)"}
@@ -196,7 +197,8 @@ def sources(text):
     """{cell: netlist source} from the 'Netlists:' list."""
     out = {}
     for line in text.splitlines():
-        if line.startswith("- ") and ": " in line and line[2:].split()[0] in ("extracted", "schematic", "kit"):
-            for cell in line.split(": ", 1)[1].split(", "):
-                out[cell.strip()] = line[2:].split()[0]
+        m = re.match(r"- (extracted|schematic|kit)\b[^:]*: (.*)$", line)
+        if m:
+            for cell in m.group(2).split(", "):
+                out[cell.strip()] = m.group(1)
     return out
