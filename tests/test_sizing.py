@@ -24,7 +24,8 @@ ALPHAS = [1.0, 2.5, 4.0]
 def reduced():
     r = rules.load()
     corners = list(r["corners"])
-    rows, nets = sweep.run(ALPHAS, [WN], [PAIR], corners, jobs=2, out=OUT, progress=lambda s: None)
+    # one process per alpha: with two CPUs, two jobs then a third alone left one idle
+    rows, nets = sweep.run(ALPHAS, [WN], [PAIR], corners, jobs=len(ALPHAS), out=OUT, progress=lambda s: None)
     return r, corners, rows, nets
 
 

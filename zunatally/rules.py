@@ -4,6 +4,7 @@ Every consumer (generator, own deck, LEF writer, benches) calls `load()`.
 A missing or broken value raises RuleError with a one-line message naming the
 file and the key.
 """
+import copy
 import math
 import os
 from pathlib import Path
@@ -101,14 +102,21 @@ def _get(data, key):
     return node
 
 
+_PARSED = {}
+
+
 def load(path=None):
     path = Path(path or os.environ.get("ZT_RULES", DEFAULT))
     if not path.is_file():
         raise RuleError(f"{path}: rule table not found")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as e:
-        raise RuleError(f"{path}: not valid YAML ({str(e).splitlines()[0]})")
+    text = path.read_text()
+    if text not in _PARSED:
+        try:
+            _PARSED[text] = yaml.safe_load(text)
+        except yaml.YAMLError as e:
+            raise RuleError(f"{path}: not valid YAML ({str(e).splitlines()[0]})")
+    # every cell generator reads the table: parse each text once, hand out copies
+    data = copy.deepcopy(_PARSED[text])
     if not isinstance(data, dict):
         raise RuleError(f"{path}: top level must be a mapping")
     for key, ok in SCHEMA.items():

@@ -43,7 +43,9 @@ _SETTINGS = {"netlist": lambda v: v in SOURCES, "driver_cell": lambda v: isinsta
              "constraint_points": lambda v: isinstance(v, list) and v and all(isinstance(x, int) for x in v),
              "constraint_resolution": lambda v: isinstance(v, (int, float)) and v > 0,
              "pushout": lambda v: isinstance(v, (int, float)) and 0 < v < 1,
-             "seq_settle": lambda v: isinstance(v, (int, float)) and v > 0}
+             "seq_settle": lambda v: isinstance(v, (int, float)) and v > 0,
+             "leakage_hold": lambda v: isinstance(v, (int, float)) and v > 0,
+             "leakage_max_step": lambda v: isinstance(v, (int, float)) and v > 0}
 
 
 def settings(r=None):

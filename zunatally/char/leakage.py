@@ -51,10 +51,11 @@ def _levels(m):
     return (1, 0) if m.launch_edge == "rise" else (0, 1)
 
 
-def measure_seq(nl, m, states, corner, th, shapes, fast, settle, workdir):
+def measure_seq(nl, m, states, corner, th, shapes, fast, settle, hold, max_step, workdir):
     """Leakage of each (inputs, q) state: one instance per state with its own
     supply and sources; a fast preamble stores q, then the inputs are set and
-    the supply current is read after `settle` (one transient) -> [pW]."""
+    the supply current is read after `hold` (one transient, time steps up to
+    max_step: only the final state is measured) -> [pW]."""
     from .waveform import Signal
     from .clocked import _assign
     on, off = _levels(m)
@@ -72,20 +73,20 @@ def measure_seq(nl, m, states, corner, th, shapes, fast, settle, workdir):
         for step, a in enumerate(steps):
             if step:
                 for p in m.data:
-                    _, te = data[p].add(t, a[p], fast)
+                    _, te = data[p].add(t, a[p], fast, ramp=True)
                     t = max(t, te)
                 t += settle
-            _, t = ck.add(t, on, fast)
+            _, t = ck.add(t, on, fast, ramp=True)
             if keep_on and step == len(steps) - 1:
                 t += settle
             else:
-                _, t = ck.add(t + settle, off, fast)
+                _, t = ck.add(t + settle, off, fast, ramp=True)
             t += 0.1e-9
         for p in m.data:
-            _, te = data[p].add(t, inputs[p], fast)
+            _, te = data[p].add(t, inputs[p], fast, ramp=True)
             t = max(t, te)
-        _, t = ck.add(t + settle, inputs[m.clock], fast)
-        ends.append(t + settle)
+        _, t = ck.add(t + settle, inputs[m.clock], fast, ramp=True)
+        ends.append(t + hold)
         nets = {"VDD": f"vdd{k}", "VSS": "0", m.output: f"q{k}"}
         for p, s in [(m.clock, ck)] + list(data.items()):
             nets[p] = f"{p.lower()}{k}"
@@ -103,7 +104,7 @@ def measure_seq(nl, m, states, corner, th, shapes, fast, settle, workdir):
                                              **{f"g_{p}": f"g{k}_{p.lower()}" for p in high}}))
     deck = ngspice.render("leakage_seq.sp", cell=nl.cell, corner=corner.name, model=corner.model,
                           temp=corner.temp, options=OPTIONS, netlist=nl.text, vdd=vdd,
-                          instances="\n".join(src + inst), tstop=f"{t_end + 50e-12:.6e}", measures="\n".join(meas))
+                          instances="\n".join(src + inst), tstop=f"{t_end + 50e-12:.6e}", tmax=f"{max_step:.4e}", measures="\n".join(meas))
     got = {}
     for r in ngspice.run(deck, workdir, "leakage_seq.sp"):
         _, keys, vals = ngspice.record(r)

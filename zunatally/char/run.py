@@ -96,8 +96,10 @@ class Job:
             res = {pin: list(v) for pin, v in res.items()}
         elif self.family == "leakage" and p.seq is not None:
             st = leakage.seq_states(p.seq)
+            s = ctx["settings"]
             res = leakage.measure_seq(nl, p.seq, st, self.corner, th, shapes, slews[0] * 1e-9,
-                                      ctx["settings"]["seq_settle"] * 1e-9, wd)
+                                      s["seq_settle"] * 1e-9, s["leakage_hold"] * 1e-9,
+                                      s["leakage_max_step"] * 1e-12, wd)
         elif self.family == "leakage":
             res = leakage.measure(nl, p.states, self.corner, wd)
         elif self.family == "clocked":

@@ -41,17 +41,17 @@ def _prepare(m, shapes, vdd, th, fast, settle, q, others, pin, old):
     for k, a in enumerate(steps):
         if k:
             for p in m.data:
-                _, te = data[p].add(t, a[p], fast)
+                _, te = data[p].add(t, a[p], fast, ramp=True)
                 t = max(t, te)
             t += settle
-        _, t = ck.add(t, on, fast)
+        _, t = ck.add(t, on, fast, ramp=True)
         t += settle
         if m.kind == "ff" or k < len(steps) - 1:
-            _, t = ck.add(t, off, fast)
+            _, t = ck.add(t, off, fast, ramp=True)
             t += 0.1e-9
     # context: other data pins and the constrained pin at its old value
     for p in m.data:
-        _, te = data[p].add(t, others.get(p, old) if p != pin else old, fast)
+        _, te = data[p].add(t, others.get(p, old) if p != pin else old, fast, ramp=True)
         t = max(t, te)
     if m.kind == "latch":
         # still open: Q follows the old data; the capture is the closing edge

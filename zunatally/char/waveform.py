@@ -79,7 +79,8 @@ def shapes(nl, pin_in, pin_out, corner, th, s, workdir):
 
 
 def linear(th):
-    """Shapes of a linear ramp (for comparison only: the method uses the driver's)."""
+    """Shapes of a linear ramp: for edges that only set a state, and for comparison
+    (the measured edges use the driver's shape)."""
     def one(lo, hi):
         return [(round(-lo / (hi - lo), 6), 0.0), (round((1 - lo) / (hi - lo), 6), 1.0)]
     return {"rise": one(th["slew_lo_rise"], th["slew_hi_rise"]),
@@ -132,14 +133,17 @@ class Signal:
         self.pts = [(0.0, v0 * vdd)]
         self.t_end = 0.0
 
-    def add(self, t, value, slew):
-        """Edge to `value` starting at t (ignored if already there); -> (t50, t_done)."""
+    def add(self, t, value, slew, ramp=False):
+        """Edge to `value` starting at t (ignored if already there); -> (t50, t_done).
+        ramp: a linear ramp (three breakpoints) instead of the driver's shape (nineteen),
+        for edges that only set a state and are never measured: every breakpoint
+        restarts ngspice's time step."""
         if value == self.v:
             return t, t
         if t <= self.t_end:
             raise ValueError(f"edge at {t} not after the previous one ends ({self.t_end})")
         rising = value > self.v
-        sh = self.shapes["rise" if rising else "fall"]
+        sh = (linear(self.th) if ramp else self.shapes)["rise" if rising else "fall"]
         pts = edge(sh, slew, t, self.vdd, rising, self.derate)
         self.pts += pts
         self.v = value

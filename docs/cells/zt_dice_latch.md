@@ -37,13 +37,13 @@ Kit's equal cell `sg13g2_dlhq_1`: 8.16 x 3.78 um = 30.84 um2; ratio 1.73.
 | pin | related | type | edge | data slew (ns) | clock slew (ns) | value (ns) |
 |---|---|---|---|---:|---:|---:|
 | D | CK | setup_falling | fall | 0.0186 | 0.0186 | 0.1514 |
-| D | CK | setup_falling | fall | 2.5074 | 2.5074 | 2.3214 |
+| D | CK | setup_falling | fall | 2.5074 | 2.5074 | 2.3164 |
 | D | CK | setup_falling | rise | 0.0186 | 0.0186 | 0.1240 |
 | D | CK | setup_falling | rise | 2.5074 | 2.5074 | 3.0190 |
 | D | CK | hold_falling | fall | 0.0186 | 0.0186 | -0.1357 |
 | D | CK | hold_falling | fall | 2.5074 | 2.5074 | -1.9457 |
 | D | CK | hold_falling | rise | 0.0186 | 0.0186 | -0.1152 |
-| D | CK | hold_falling | rise | 2.5074 | 2.5074 | -2.7629 |
+| D | CK | hold_falling | rise | 2.5074 | 2.5074 | -2.7652 |
 
 ## Timing and internal energy, slow (mos_ss, 1.08 V, 125 C)
 
@@ -65,9 +65,9 @@ Kit's equal cell `sg13g2_dlhq_1`: 8.16 x 3.78 um = 30.84 um2; ratio 1.73.
 | D | CK | setup_falling | rise | 0.0186 | 0.0186 | 0.1855 |
 | D | CK | setup_falling | rise | 2.5074 | 2.5074 | 3.0156 |
 | D | CK | hold_falling | fall | 0.0186 | 0.0186 | -0.2109 |
-| D | CK | hold_falling | fall | 2.5074 | 2.5074 | -2.1209 |
+| D | CK | hold_falling | fall | 2.5074 | 2.5074 | -2.1259 |
 | D | CK | hold_falling | rise | 0.0186 | 0.0186 | -0.1768 |
-| D | CK | hold_falling | rise | 2.5074 | 2.5074 | -2.8568 |
+| D | CK | hold_falling | rise | 2.5074 | 2.5074 | -2.8626 |
 
 ## Leakage
 

@@ -68,24 +68,24 @@ Kit's equal cell `sg13g2_dfrbpq_1`: 12.96 x 3.78 um = 48.99 um2; ratio 2.62.
 | T | CK | setup_rising | rise | 0.0186 | 0.0186 | 0.7051 |
 | T | CK | setup_rising | rise | 2.5074 | 2.5074 | 0.8751 |
 | T | CK | hold_rising | fall | 0.0186 | 0.0186 | -0.3818 |
-| T | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.7768 |
+| T | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.7718 |
 | T | CK | hold_rising | rise | 0.0186 | 0.0186 | -0.5117 |
-| T | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.8667 |
+| T | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.8717 |
 | R | CK | setup_rising | fall | 0.0186 | 0.0186 | 0.6435 |
-| R | CK | setup_rising | fall | 2.5074 | 2.5074 | 1.0435 |
+| R | CK | setup_rising | fall | 2.5074 | 2.5074 | 1.0386 |
 | R | CK | setup_rising | rise | 0.0186 | 0.0186 | 0.5000 |
 | R | CK | setup_rising | rise | 2.5074 | 2.5074 | 0.7050 |
 | R | CK | hold_rising | fall | 0.0186 | 0.0186 | -0.4160 |
-| R | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.9610 |
+| R | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.9660 |
 | R | CK | hold_rising | rise | 0.0186 | 0.0186 | -0.2451 |
-| R | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.7401 |
+| R | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.7351 |
 
 ## Leakage
 
 | corner | mean (pW) | per state |
 |---|---:|---|
-| typ | 6107.3 | !T&!R&!CK&!Q: 6338.1, !T&!R&!CK&Q: 633.4, !T&!R&CK&!Q: 6266.7, !T&!R&CK&Q: 656.0, !T&R&!CK&!Q: 596.0, !T&R&!CK&Q: 658.4, !T&R&CK&!Q: 618.6, !T&R&CK&Q: 681.0, T&!R&!CK&!Q: 11724.5, T&!R&!CK&Q: 22054.5, T&!R&CK&!Q: 11562.2, T&!R&CK&Q: 22077.0, T&R&!CK&!Q: 6352.4, T&R&!CK&Q: 597.0, T&R&CK&!Q: 6281.5, T&R&CK&Q: 619.6 |
-| slow | 9225.6 | !T&!R&!CK&!Q: 9118.2, !T&!R&!CK&Q: 2466.0, !T&!R&CK&!Q: 9150.2, !T&!R&CK&Q: 2596.1, !T&R&!CK&!Q: 2259.4, !T&R&!CK&Q: 2678.5, !T&R&CK&!Q: 2389.5, !T&R&CK&Q: 2808.5, T&!R&!CK&!Q: 15816.8, T&!R&!CK&Q: 29509.1, T&!R&CK&!Q: 15735.7, T&!R&CK&Q: 29638.9, T&R&!CK&!Q: 9242.1, T&R&!CK&Q: 2396.2, T&R&CK&!Q: 9278.3, T&R&CK&Q: 2526.1 |
+| typ | 636.1 | !T&!R&!CK&!Q: 601.6, !T&!R&!CK&Q: 633.4, !T&!R&CK&!Q: 624.2, !T&!R&CK&Q: 656.0, !T&R&!CK&!Q: 596.0, !T&R&!CK&Q: 658.4, !T&R&CK&!Q: 618.6, !T&R&CK&Q: 681.0, T&!R&!CK&!Q: 667.7, T&!R&!CK&Q: 625.1, T&!R&CK&!Q: 690.3, T&!R&CK&Q: 647.7, T&R&!CK&!Q: 619.3, T&R&!CK&Q: 596.6, T&R&CK&!Q: 641.9, T&R&CK&Q: 619.2 |
+| slow | 2668.5 | !T&!R&!CK&!Q: 2475.7, !T&!R&!CK&Q: 2466.0, !T&!R&CK&!Q: 2605.8, !T&!R&CK&Q: 2596.1, !T&R&!CK&!Q: 2259.4, !T&R&!CK&Q: 2678.5, !T&R&CK&!Q: 2389.5, !T&R&CK&Q: 2808.5, T&!R&!CK&!Q: 2963.4, T&!R&!CK&Q: 2943.0, T&!R&CK&!Q: 3093.4, T&!R&CK&Q: 3073.1, T&R&!CK&!Q: 2597.6, T&R&!CK&Q: 2444.4, T&R&CK&!Q: 2727.7, T&R&CK&Q: 2574.5 |
 
 ## Critical charge
 
