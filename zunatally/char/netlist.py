@@ -2,7 +2,8 @@
 
 Sources (rule key characterisation.netlist):
   schematic  cells/<cell>/<cell>.cdl, the hand-written schematic
-  extracted  build/pex/<cell>.spice from the extraction step; missing -> error
+  extracted  the cell's layout extracted by the primary extractor (zunatally.pex, cached
+             under build/pex/<tool>_<mode>/) in the mode characterisation.pex_mode
 The kit's own cells (validation only) come from the kit's SPICE netlist.
 
 CDL writes transistors as M lines; in the kit's ngspice models sg13_lv_nmos /
@@ -34,8 +35,24 @@ def path_for(cell, source):
     if source == "schematic":
         return ROOT / "cells" / cell / f"{cell}.cdl"
     if source == "extracted":
-        return ROOT / "build" / "pex" / f"{cell}.spice"
+        from .. import pex, rules
+        from ..equiv.run import cell_gds
+        tool, _ = pex.primary()
+        try:
+            return pex.extract(cell_gds(cell), cell, tool=tool, mode=pex_mode(rules.load()))
+        except pex.PexError as e:
+            raise NetlistError(f"{cell}: extraction failed: {str(e).splitlines()[0]}")
     raise NetlistError(f"characterisation.netlist: unknown source {source!r} (one of {', '.join(SOURCES)})")
+
+
+def pex_mode(r):
+    try:
+        m = r["characterisation.pex_mode"]
+    except (KeyError, TypeError):
+        m = None
+    if m not in ("CC", "RC"):
+        raise NetlistError(f"rules/sg13g2_rh.yaml: bad or missing 'characterisation.pex_mode': {m!r} (CC or RC)")
+    return m
 
 
 def _join_continuations(text):
@@ -79,14 +96,13 @@ def subckt(text, cell, origin):
 def load(cell, source="schematic"):
     p = path_for(cell, source)
     if not p.is_file():
-        why = " (run the extraction first or set characterisation.netlist: schematic)" if source == "extracted" else ""
-        raise NetlistError(f"{p}: netlist of {cell} not found{why}")
+        raise NetlistError(f"{p}: netlist of {cell} not found")
     text = p.read_text()
     ports, body = subckt(text, cell, p)
     if source == "extracted":
         # an extracted netlist may carry sub-subcircuits of its own: keep the whole file
         # (with M lines as X lines) and check only that the cell is defined in it
-        full = [("X" + l) if l[:1] in "mM" else l for l in _join_continuations(text)]
+        full = [("X" + l) if l[:1] and l[:1] in "mM" else l for l in _join_continuations(text)]
         return Netlist(cell, ports, "\n".join(full) + "\n", source, p)
     return Netlist(cell, ports, "\n".join(body) + "\n", source, p)
 
@@ -106,6 +122,11 @@ def instance(nl, name, nets):
 
 
 def description(source):
+    if source == "extracted":
+        from .. import rules
+        mode = pex_mode(rules.load())
+        what = ("device parasitics and every net and coupling capacitance, no wiring resistance"
+                if mode == "CC" else "device parasitics, capacitances and wiring resistances")
+        return f"layouts extracted by klayout-pex in {mode} mode ({what})"
     return {"schematic": "hand-written schematic netlists (cells/<cell>/<cell>.cdl), no layout parasitics",
-            "extracted": "extracted netlists (build/pex/<cell>.spice) with layout parasitics",
             "kit": "the kit's SPICE netlist"}[source]

@@ -22,7 +22,8 @@ from .clocked import _assign, _launch_levels
 from .netlist import instance
 from .waveform import OPTIONS, Signal, offset_at
 
-RANGE = (-3e-9, 4e-9)      # offsets searched (s); both ends are checked first
+RANGE = (-8e-9, 8e-9)      # offsets searched (s); both ends are checked first. The extracted
+# zt_dice_latch at the largest slews holds at -3.01 ns and sets up in 3.18 ns (slow)
 NOT_YET = object()
 BRACKET = 0.08e-9          # first bracket around the value guessed from the neighbours (s)
 
