@@ -84,7 +84,7 @@ clockdrv: venv pex-venv
 # ---- library views (zunatally/char, zunatally/views): the characteriser checked on kit
 # cells (reports/char_validation.md), then LEF, Liberty per corner and Verilog into lib/
 .PHONY: views datasheets
-views: venv
+views: venv pex-venv
 	$(PY) -m zunatally.char.validate -j $(JOBS)
 	$(PY) -m zunatally.views -j $(JOBS)
 

@@ -152,6 +152,16 @@ at typ and slow. `make test` runs the same code (`tests/test_pnr.py`).
 the stock platform and writes `reports/counter8.md`. Views come from `lib/`
 (or `$ZT_VIEWS`), else they are generated into `build/pnr/views`.
 
+## Views and characterisation
+
+`make views` regenerates `lib/lef/zuna_tally.lef`, `lib/lib/zuna_tally_{typ_1p20V_25C,slow_1p08V_125C}.lib`
+and `lib/verilog/zuna_tally.v`; `make datasheets` writes `docs/cells/`. The Liberty
+comes from the project's own ngspice characteriser (`zunatally/char/`, one module per
+measurement), run on each cell's layout extracted by klayout-pex in CC mode
+(capacitances, no wiring resistance; RC would cost 8x the ngspice time, see the
+`characterisation` block of the rule table). `make test` regenerates every view and
+compares it byte for byte with the committed one (`tests/test_views.py`).
+
 ## Status
 
 See `reports/signoff.md` and the open issues.
