@@ -157,9 +157,11 @@ the stock platform and writes `reports/counter8.md`. Views come from `lib/`
 `make views` regenerates `lib/lef/zuna_tally.lef`, `lib/lib/zuna_tally_{typ_1p20V_25C,slow_1p08V_125C}.lib`
 and `lib/verilog/zuna_tally.v`; `make datasheets` writes `docs/cells/`. The Liberty
 comes from the project's own ngspice characteriser (`zunatally/char/`, one module per
-measurement), run on each cell's layout extracted by klayout-pex in CC mode
-(capacitances, no wiring resistance; RC would cost 8x the ngspice time, see the
-`characterisation` block of the rule table). `make test` regenerates every view and
+measurement), run on the hand-written schematics (stated in the Liberty header).
+Extracted netlists (klayout-pex CC, `characterisation.netlist: extracted`) work and
+cost the same time, but kpex numbers nets differently on each run, which moves the
+last printed digits, so the committed Liberty could not equal a fresh one; see the
+`characterisation` block of the rule table. `make test` regenerates every view and
 compares it byte for byte with the committed one (`tests/test_views.py`).
 
 ## Status
