@@ -17,6 +17,11 @@ their bytes change, and check results are cached by content hash in `build/cache
 
 Other tasks: `make cell CELL=zt_inv_x1` (one cell), `make clean`.
 
+Wall time on 2 cores, fresh clone (`taskset -c 0,1`): `make test` 2135 s (35.6 min;
+pytest 2084 s, of which the views regeneration 595 s) on commit 6aab66b; `make` 1360 s
+(sign-off 144 s, characterisation 879 s with `-j 2`, ngspice CPU 1752 s), measured
+while another run shared the machine.
+
 Needs on the machine: `python3.11`, the kit under `$PDK_ROOT/ihp-sg13g2`, and the
 kit Python `$PYTHON_EXE` (with klayout) for the kit's `run_drc.py` / `run_lvs.py`.
 The Makefile exports `PDK=ihp-sg13g2` for every kit tool.
