@@ -45,7 +45,8 @@ _SETTINGS = {"netlist": lambda v: v in SOURCES, "driver_cell": lambda v: isinsta
              "pushout": lambda v: isinstance(v, (int, float)) and 0 < v < 1,
              "seq_settle": lambda v: isinstance(v, (int, float)) and v > 0,
              "leakage_hold": lambda v: isinstance(v, (int, float)) and v > 0,
-             "leakage_max_step": lambda v: isinstance(v, (int, float)) and v > 0}
+             "leakage_max_step": lambda v: isinstance(v, (int, float)) and v > 0,
+             "pex_mode": lambda v: v in ("CC", "RC")}
 
 
 def settings(r=None):

@@ -35,24 +35,15 @@ def path_for(cell, source):
     if source == "schematic":
         return ROOT / "cells" / cell / f"{cell}.cdl"
     if source == "extracted":
-        from .. import pex, rules
+        from .. import pex
         from ..equiv.run import cell_gds
+        from .config import settings
         tool, _ = pex.primary()
         try:
-            return pex.extract(cell_gds(cell), cell, tool=tool, mode=pex_mode(rules.load()))
+            return pex.extract(cell_gds(cell), cell, tool=tool, mode=settings()["pex_mode"])
         except pex.PexError as e:
             raise NetlistError(f"{cell}: extraction failed: {str(e).splitlines()[0]}")
     raise NetlistError(f"characterisation.netlist: unknown source {source!r} (one of {', '.join(SOURCES)})")
-
-
-def pex_mode(r):
-    try:
-        m = r["characterisation.pex_mode"]
-    except (KeyError, TypeError):
-        m = None
-    if m not in ("CC", "RC"):
-        raise NetlistError(f"rules/sg13g2_rh.yaml: bad or missing 'characterisation.pex_mode': {m!r} (CC or RC)")
-    return m
 
 
 def _join_continuations(text):
@@ -123,8 +114,8 @@ def instance(nl, name, nets):
 
 def description(source):
     if source == "extracted":
-        from .. import rules
-        mode = pex_mode(rules.load())
+        from .config import settings
+        mode = settings()["pex_mode"]
         what = ("device parasitics and every net and coupling capacitance, no wiring resistance"
                 if mode == "CC" else "device parasitics, capacitances and wiring resistances")
         return f"layouts extracted by klayout-pex in {mode} mode ({what})"
