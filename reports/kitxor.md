@@ -8,23 +8,29 @@ the smallest XOR area (sum of the three layers) and where it was found. An empty
 rings, the kit's 3.78 um, so the rails alone keep every XOR non-empty; the nearest kit
 cell is mostly a small fill (the XOR is then about our own drawn area).
 
-| cell       | nearest kit cell | orientation | min XOR um2 | Activ  | GatPoly | Metal1 | verdict |
-|------------|------------------|-------------|-------------|--------|---------|--------|---------|
-| zt_inv_x1  | sg13g2_fill_1    | R0          | 10.981      | 5.810  | 1.015   | 4.156  | differs |
-| zt_inv_x2  | sg13g2_fill_4    | R0          | 13.632      | 6.221  | 2.869   | 4.542  | differs |
-| zt_inv_x4  | sg13g2_o21ai_1   | R180        | 18.932      | 8.833  | 3.121   | 6.978  | differs |
-| zt_buf_x2  | sg13g2_fill_1    | R0          | 17.757      | 8.641  | 2.475   | 6.641  | differs |
-| zt_buf_x8  | sg13g2_fill_1    | R0          | 41.763      | 19.561 | 7.173   | 15.028 | differs |
-| zt_tiehi   | sg13g2_fill_1    | R0          | 10.616      | 5.454  | 1.015   | 4.148  | differs |
-| zt_tielo   | sg13g2_fill_1    | R0          | 10.430      | 5.267  | 1.015   | 4.148  | differs |
-| zt_fill_x1 | sg13g2_fill_1    | R0          | 5.119       | 3.362  | 0.243   | 1.514  | differs |
-| zt_fill_x2 | sg13g2_antennanp | R180        | 6.828       | 3.964  | 0.000   | 2.864  | differs |
-| zt_spare   | sg13g2_fill_1    | R0          | 23.988      | 11.502 | 3.346   | 9.141  | differs |
-| zt_nand2_n | sg13g2_fill_1    | R0          | 14.433      | 7.369  | 1.848   | 5.216  | differs |
-| zt_nor2_n  | sg13g2_fill_1    | R0          | 14.578      | 7.369  | 1.848   | 5.361  | differs |
-| zt_nand2_p | sg13g2_fill_1    | R0          | 15.164      | 7.790  | 1.848   | 5.527  | differs |
-| zt_nor2_p  | sg13g2_fill_1    | R0          | 14.929      | 7.790  | 1.848   | 5.292  | differs |
-| zt_aoi21_n | sg13g2_fill_1    | R0          | 16.995      | 8.341  | 2.383   | 6.271  | differs |
-| zt_oai21_p | sg13g2_fill_1    | R0          | 17.675      | 8.879  | 2.383   | 6.413  | differs |
+| cell          | nearest kit cell | orientation | min XOR um2 | Activ  | GatPoly | Metal1 | verdict |
+|---------------|------------------|-------------|-------------|--------|---------|--------|---------|
+| zt_inv_x1     | sg13g2_fill_1    | R0          | 10.981      | 5.810  | 1.015   | 4.156  | differs |
+| zt_inv_x2     | sg13g2_fill_4    | R0          | 13.632      | 6.221  | 2.869   | 4.542  | differs |
+| zt_inv_x4     | sg13g2_o21ai_1   | R180        | 18.932      | 8.833  | 3.121   | 6.978  | differs |
+| zt_buf_x2     | sg13g2_fill_1    | R0          | 17.757      | 8.641  | 2.475   | 6.641  | differs |
+| zt_buf_x8     | sg13g2_fill_1    | R0          | 41.763      | 19.561 | 7.173   | 15.028 | differs |
+| zt_tiehi      | sg13g2_fill_1    | R0          | 10.616      | 5.454  | 1.015   | 4.148  | differs |
+| zt_tielo      | sg13g2_fill_1    | R0          | 10.430      | 5.267  | 1.015   | 4.148  | differs |
+| zt_fill_x1    | sg13g2_fill_1    | R0          | 5.119       | 3.362  | 0.243   | 1.514  | differs |
+| zt_fill_x2    | sg13g2_antennanp | R180        | 6.828       | 3.964  | 0.000   | 2.864  | differs |
+| zt_spare      | sg13g2_fill_1    | R0          | 23.988      | 11.502 | 3.346   | 9.141  | differs |
+| zt_nand2_n    | sg13g2_fill_1    | R0          | 14.433      | 7.369  | 1.848   | 5.216  | differs |
+| zt_nor2_n     | sg13g2_fill_1    | R0          | 14.578      | 7.369  | 1.848   | 5.361  | differs |
+| zt_nand2_p    | sg13g2_fill_1    | R0          | 15.164      | 7.790  | 1.848   | 5.527  | differs |
+| zt_nor2_p     | sg13g2_fill_1    | R0          | 14.929      | 7.790  | 1.848   | 5.292  | differs |
+| zt_aoi21_n    | sg13g2_fill_1    | R0          | 16.995      | 8.341  | 2.383   | 6.271  | differs |
+| zt_oai21_p    | sg13g2_fill_1    | R0          | 17.675      | 8.879  | 2.383   | 6.413  | differs |
+| zt_dice_latch | sg13g2_fill_1    | R0          | 44.350      | 19.467 | 5.652   | 19.232 | differs |
+| zt_tbit       | sg13g2_fill_1    | R0          | 106.154     | 45.249 | 14.925  | 45.980 | differs |
+| zt_sum2       | sg13g2_fill_1    | R0          | 55.306      | 26.100 | 7.804   | 21.402 | differs |
+| zt_ckinv_up   | sg13g2_fill_1    | R0          | 12.041      | 6.063  | 1.318   | 4.661  | differs |
+| zt_ckinv_dn   | sg13g2_fill_1    | R0          | 11.830      | 5.868  | 1.355   | 4.607  | differs |
+| zt_pgnand2    | sg13g2_fill_1    | R0          | 12.483      | 6.533  | 1.541   | 4.409  | differs |
 
-16 cells x 84 kit cells x 4 orientations: no cell equals a kit cell.
+22 cells x 84 kit cells x 4 orientations: no cell equals a kit cell.
