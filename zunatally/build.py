@@ -5,7 +5,9 @@ change, so make stays quick when nothing changed.
 usage: python -m zunatally.build [--out build/gds] [cell ...]
 """
 import argparse
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
@@ -25,7 +27,9 @@ def save_opts():
 
 def write_if_changed(ly, path, cell=None):
     path = Path(path)
-    tmp = path.with_suffix(".tmp.gds")
+    fd, tmp = tempfile.mkstemp(suffix=".tmp.gds", prefix=path.stem + ".", dir=path.parent)
+    os.close(fd)
+    tmp = Path(tmp)         # one per writer: threads and processes building the same cell must not share it
     o = save_opts()
     if cell is not None:
         o.select_cell(cell.cell_index())
