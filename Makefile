@@ -38,7 +38,7 @@ cell: venv
 	$(PY) -m zunatally.signoff -j $(JOBS) $(CELL)
 
 test: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=20 tests
 
 clean:
 	rm -rf build
