@@ -3,7 +3,8 @@
 Sources (rule key characterisation.netlist):
   schematic  cells/<cell>/<cell>.cdl, the hand-written schematic
   extracted  the cell's layout extracted by the primary extractor (zunatally.pex, cached
-             under build/pex/<tool>_<mode>/) in the mode characterisation.pex_mode
+             under build/pex/<tool>_<mode>/) in the mode characterisation.pex_mode, read in
+             its canonical form (zunatally/pex/canonical.py)
 The kit's own cells (validation only) come from the kit's SPICE netlist.
 
 CDL writes transistors as M lines; in the kit's ngspice models sg13_lv_nmos /
@@ -88,13 +89,17 @@ def load(cell, source="schematic"):
     p = path_for(cell, source)
     if not p.is_file():
         raise NetlistError(f"{p}: netlist of {cell} not found")
-    text = p.read_text()
-    ports, body = subckt(text, cell, p)
     if source == "extracted":
-        # an extracted netlist may carry sub-subcircuits of its own: keep the whole file
-        # (with M lines as X lines) and check only that the cell is defined in it
-        full = [("X" + l) if l[:1] and l[:1] in "mM" else l for l in _join_continuations(text)]
-        return Netlist(cell, ports, "\n".join(full) + "\n", source, p)
+        # kpex numbers internal nets differently per run: characterise the canonical form
+        from ..pex.canonical import canonical
+        from ..qcrit.netlist import NetlistError as MatchError
+        try:
+            text = canonical(cell, p)
+        except MatchError as e:
+            raise NetlistError(str(e))
+    else:
+        text = p.read_text()
+    ports, body = subckt(text, cell, p)
     return Netlist(cell, ports, "\n".join(body) + "\n", source, p)
 
 

@@ -10,8 +10,8 @@ Family `seq`, kind `latch`, clock pin `CK`, LEF class `CORE`.
 
 | pin | direction | C typ (fF) | C slow (fF) |
 |---|---|---:|---:|
-| D | input | 4.25 | 3.90 |
-| CK | input | 3.10 | 2.92 |
+| D | input | 5.04 | 4.63 |
+| CK | input | 5.19 | 4.97 |
 | Q | output | - | - |
 | VDD | power | - | - |
 | VSS | ground | - | - |
@@ -25,56 +25,56 @@ Kit's equal cell `sg13g2_dlhq_1`: 8.16 x 3.78 um = 30.84 um2; ratio 1.73.
 
 | arc | slew (ns) | load (pF) | rise delay (ns) | fall delay (ns) | rise energy (fJ) | fall energy (fJ) |
 |---|---:|---:|---:|---:|---:|---:|
-| D->Q | 0.0186 | 0.001 | 0.1445 | 0.1994 | 26.779 | 31.319 |
-| D->Q | 0.3294 | 0.0648 | 0.7238 | 0.5535 | 43.264 | 33.574 |
-| D->Q | 2.5074 | 0.3 | 3.1568 | 1.6588 | 185.930 | 51.603 |
-| CK->Q | 0.0186 | 0.001 | 0.1233 | 0.1417 | 23.372 | 22.107 |
-| CK->Q | 0.3294 | 0.0648 | 0.7148 | 0.5738 | 44.149 | 43.202 |
-| CK->Q | 2.5074 | 0.3 | 3.2385 | 2.4339 | 167.815 | 165.843 |
+| D->Q | 0.0186 | 0.001 | 0.2155 | 0.2953 | 43.890 | 50.494 |
+| D->Q | 0.3294 | 0.0648 | 0.8196 | 0.6799 | 60.068 | 51.787 |
+| D->Q | 2.5074 | 0.3 | 3.3225 | 1.8597 | 207.964 | 73.668 |
+| CK->Q | 0.0186 | 0.001 | 0.1860 | 0.2158 | 38.246 | 36.850 |
+| CK->Q | 0.3294 | 0.0648 | 0.7943 | 0.6771 | 58.410 | 57.431 |
+| CK->Q | 2.5074 | 0.3 | 3.3878 | 2.6163 | 189.880 | 187.975 |
 
 ## Constraints, typ
 
 | pin | related | type | edge | data slew (ns) | clock slew (ns) | value (ns) |
 |---|---|---|---|---:|---:|---:|
-| D | CK | setup_falling | fall | 0.0186 | 0.0186 | 0.1562 |
-| D | CK | setup_falling | fall | 2.5074 | 2.5074 | 2.3163 |
-| D | CK | setup_falling | rise | 0.0186 | 0.0186 | 0.1250 |
-| D | CK | setup_falling | rise | 2.5074 | 2.5074 | 3.0450 |
-| D | CK | hold_falling | fall | 0.0186 | 0.0186 | -0.1406 |
-| D | CK | hold_falling | fall | 2.5074 | 2.5074 | -1.9406 |
-| D | CK | hold_falling | rise | 0.0186 | 0.0186 | -0.1172 |
-| D | CK | hold_falling | rise | 2.5074 | 2.5074 | -2.7672 |
+| D | CK | setup_falling | fall | 0.0186 | 0.0186 | 0.2266 |
+| D | CK | setup_falling | fall | 2.5074 | 2.5074 | 2.4516 |
+| D | CK | setup_falling | rise | 0.0186 | 0.0186 | 0.1875 |
+| D | CK | setup_falling | rise | 2.5074 | 2.5074 | 3.1225 |
+| D | CK | hold_falling | fall | 0.0186 | 0.0186 | -0.2031 |
+| D | CK | hold_falling | fall | 2.5074 | 2.5074 | -2.0581 |
+| D | CK | hold_falling | rise | 0.0186 | 0.0186 | -0.1719 |
+| D | CK | hold_falling | rise | 2.5074 | 2.5074 | -2.8619 |
 
 ## Timing and internal energy, slow (mos_ss, 1.08 V, 125 C)
 
 | arc | slew (ns) | load (pF) | rise delay (ns) | fall delay (ns) | rise energy (fJ) | fall energy (fJ) |
 |---|---:|---:|---:|---:|---:|---:|
-| D->Q | 0.0186 | 0.001 | 0.2237 | 0.3181 | 20.723 | 24.997 |
-| D->Q | 0.3294 | 0.0648 | 1.0548 | 0.8518 | 27.510 | 25.259 |
-| D->Q | 2.5074 | 0.3 | 4.4252 | 2.6405 | 98.997 | 36.008 |
-| CK->Q | 0.0186 | 0.001 | 0.1908 | 0.2259 | 17.875 | 17.044 |
-| CK->Q | 0.3294 | 0.0648 | 1.0265 | 0.8249 | 27.511 | 26.934 |
-| CK->Q | 2.5074 | 0.3 | 4.4793 | 3.3275 | 90.034 | 89.041 |
+| D->Q | 0.0186 | 0.001 | 0.3483 | 0.4797 | 34.583 | 36.256 |
+| D->Q | 0.3294 | 0.0648 | 1.2062 | 1.0528 | 41.189 | 39.993 |
+| D->Q | 2.5074 | 0.3 | 4.6629 | 2.9487 | 114.327 | 53.125 |
+| CK->Q | 0.0186 | 0.001 | 0.2941 | 0.3509 | 29.974 | 28.429 |
+| CK->Q | 0.3294 | 0.0648 | 1.1474 | 0.9838 | 38.332 | 37.771 |
+| CK->Q | 2.5074 | 0.3 | 4.6890 | 3.5791 | 105.450 | 103.966 |
 
 ## Constraints, slow
 
 | pin | related | type | edge | data slew (ns) | clock slew (ns) | value (ns) |
 |---|---|---|---|---:|---:|---:|
-| D | CK | setup_falling | fall | 0.0186 | 0.0186 | 0.2344 |
-| D | CK | setup_falling | fall | 2.5074 | 2.5074 | 2.3694 |
-| D | CK | setup_falling | rise | 0.0186 | 0.0186 | 0.1797 |
-| D | CK | setup_falling | rise | 2.5074 | 2.5074 | 3.0147 |
-| D | CK | hold_falling | fall | 0.0186 | 0.0186 | -0.2109 |
-| D | CK | hold_falling | fall | 2.5074 | 2.5074 | -2.1259 |
-| D | CK | hold_falling | rise | 0.0186 | 0.0186 | -0.1719 |
-| D | CK | hold_falling | rise | 2.5074 | 2.5074 | -2.8619 |
+| D | CK | setup_falling | fall | 0.0186 | 0.0186 | 0.3594 |
+| D | CK | setup_falling | fall | 2.5074 | 2.5074 | 2.5494 |
+| D | CK | setup_falling | rise | 0.0186 | 0.0186 | 0.2891 |
+| D | CK | setup_falling | rise | 2.5074 | 2.5074 | 3.1741 |
+| D | CK | hold_falling | fall | 0.0186 | 0.0186 | -0.3203 |
+| D | CK | hold_falling | fall | 2.5074 | 2.5074 | -2.3103 |
+| D | CK | hold_falling | rise | 0.0186 | 0.0186 | -0.2734 |
+| D | CK | hold_falling | rise | 2.5074 | 2.5074 | -3.0134 |
 
 ## Leakage
 
 | corner | mean (pW) | per state |
 |---|---:|---|
 | typ | 244.4 | !D&!CK&!Q: 220.9, !D&!CK&Q: 242.8, !D&CK&!Q: 246.9, D&!CK&!Q: 288.0, D&!CK&Q: 220.9, D&CK&Q: 246.9 |
-| slow | 1035.8 | !D&!CK&!Q: 936.6, !D&!CK&Q: 1100.2, !D&CK&!Q: 940.6, D&!CK&!Q: 1360.4, D&!CK&Q: 936.6, D&CK&Q: 940.6 |
+| slow | 1035.4 | !D&!CK&!Q: 936.2, !D&!CK&Q: 1099.9, !D&CK&!Q: 940.2, D&!CK&!Q: 1360.0, D&!CK&Q: 936.2, D&CK&Q: 940.2 |
 
 ## Critical charge
 

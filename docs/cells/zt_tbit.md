@@ -10,9 +10,9 @@ Family `seq`, kind `seq`, clock pin `CK`, LEF class `CORE`.
 
 | pin | direction | C typ (fF) | C slow (fF) |
 |---|---|---:|---:|
-| T | input | 3.98 | 3.78 |
-| R | input | 2.39 | 1.34 |
-| CK | input | 5.30 | 4.82 |
+| T | input | 5.50 | 5.25 |
+| R | input | 2.78 | 1.80 |
+| CK | input | 8.18 | 7.61 |
 | Q | output | - | - |
 | VDD | power | - | - |
 | VSS | ground | - | - |
@@ -26,66 +26,66 @@ Kit's equal cell `sg13g2_dfrbpq_1`: 12.96 x 3.78 um = 48.99 um2; ratio 2.62.
 
 | arc | slew (ns) | load (pF) | rise delay (ns) | fall delay (ns) | rise energy (fJ) | fall energy (fJ) |
 |---|---:|---:|---:|---:|---:|---:|
-| CK->Q | 0.0186 | 0.001 | 0.1464 | 0.1623 | 40.774 | 30.440 |
-| CK->Q | 0.3294 | 0.0648 | 0.7357 | 0.5862 | 62.024 | 51.832 |
-| CK->Q | 2.5074 | 0.3 | 3.2580 | 2.4459 | 192.636 | 179.994 |
+| CK->Q | 0.0186 | 0.001 | 0.2409 | 0.2617 | 66.583 | 50.781 |
+| CK->Q | 0.3294 | 0.0648 | 0.8347 | 0.7012 | 86.312 | 71.659 |
+| CK->Q | 2.5074 | 0.3 | 3.4290 | 2.6415 | 224.039 | 207.151 |
 
 ## Constraints, typ
 
 | pin | related | type | edge | data slew (ns) | clock slew (ns) | value (ns) |
 |---|---|---|---|---:|---:|---:|
-| T | CK | setup_rising | fall | 0.0186 | 0.0186 | 0.2578 |
-| T | CK | setup_rising | fall | 2.5074 | 2.5074 | 0.5678 |
-| T | CK | setup_rising | rise | 0.0186 | 0.0186 | 0.4453 |
-| T | CK | setup_rising | rise | 2.5074 | 2.5074 | 0.6153 |
-| T | CK | hold_rising | fall | 0.0186 | 0.0186 | -0.2344 |
-| T | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.5544 |
-| T | CK | hold_rising | rise | 0.0186 | 0.0186 | -0.3281 |
-| T | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.5981 |
-| R | CK | setup_rising | fall | 0.0186 | 0.0186 | 0.4141 |
-| R | CK | setup_rising | fall | 2.5074 | 2.5074 | 0.8041 |
-| R | CK | setup_rising | rise | 0.0186 | 0.0186 | 0.3125 |
-| R | CK | setup_rising | rise | 2.5074 | 2.5074 | 0.4975 |
-| R | CK | hold_rising | fall | 0.0186 | 0.0186 | -0.2656 |
-| R | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.7456 |
-| R | CK | hold_rising | rise | 0.0186 | 0.0186 | -0.1562 |
-| R | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.5162 |
+| T | CK | setup_rising | fall | 0.0186 | 0.0186 | 0.3594 |
+| T | CK | setup_rising | fall | 2.5074 | 2.5074 | 0.6894 |
+| T | CK | setup_rising | rise | 0.0186 | 0.0186 | 0.6172 |
+| T | CK | setup_rising | rise | 2.5074 | 2.5074 | 0.7422 |
+| T | CK | hold_rising | fall | 0.0186 | 0.0186 | -0.3359 |
+| T | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.6859 |
+| T | CK | hold_rising | rise | 0.0186 | 0.0186 | -0.4531 |
+| T | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.7381 |
+| R | CK | setup_rising | fall | 0.0186 | 0.0186 | 0.5625 |
+| R | CK | setup_rising | fall | 2.5074 | 2.5074 | 0.9325 |
+| R | CK | setup_rising | rise | 0.0186 | 0.0186 | 0.4531 |
+| R | CK | setup_rising | rise | 2.5074 | 2.5074 | 0.5981 |
+| R | CK | hold_rising | fall | 0.0186 | 0.0186 | -0.3750 |
+| R | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.8900 |
+| R | CK | hold_rising | rise | 0.0186 | 0.0186 | -0.2266 |
+| R | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.6166 |
 
 ## Timing and internal energy, slow (mos_ss, 1.08 V, 125 C)
 
 | arc | slew (ns) | load (pF) | rise delay (ns) | fall delay (ns) | rise energy (fJ) | fall energy (fJ) |
 |---|---:|---:|---:|---:|---:|---:|
-| CK->Q | 0.0186 | 0.001 | 0.2270 | 0.2578 | 31.851 | 23.692 |
-| CK->Q | 0.3294 | 0.0648 | 1.0549 | 0.8434 | 41.321 | 33.436 |
-| CK->Q | 2.5074 | 0.3 | 4.5085 | 3.3464 | 106.995 | 98.094 |
+| CK->Q | 0.0186 | 0.001 | 0.3808 | 0.4201 | 13.611 | 28.384 |
+| CK->Q | 0.3294 | 0.0648 | 1.2096 | 1.0229 | 61.552 | 48.918 |
+| CK->Q | 2.5074 | 0.3 | 4.7523 | 3.6198 | 131.677 | 117.347 |
 
 ## Constraints, slow
 
 | pin | related | type | edge | data slew (ns) | clock slew (ns) | value (ns) |
 |---|---|---|---|---:|---:|---:|
-| T | CK | setup_rising | fall | 0.0186 | 0.0186 | 0.4062 |
-| T | CK | setup_rising | fall | 2.5074 | 2.5074 | 0.7812 |
-| T | CK | setup_rising | rise | 0.0186 | 0.0186 | 0.7031 |
-| T | CK | setup_rising | rise | 2.5074 | 2.5074 | 0.8831 |
-| T | CK | hold_rising | fall | 0.0186 | 0.0186 | -0.3750 |
-| T | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.7750 |
-| T | CK | hold_rising | rise | 0.0186 | 0.0186 | -0.5156 |
-| T | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.8706 |
-| R | CK | setup_rising | fall | 0.0186 | 0.0186 | 0.6484 |
-| R | CK | setup_rising | fall | 2.5074 | 2.5074 | 1.0384 |
-| R | CK | setup_rising | rise | 0.0186 | 0.0186 | 0.5000 |
-| R | CK | setup_rising | rise | 2.5074 | 2.5074 | 0.7100 |
-| R | CK | hold_rising | fall | 0.0186 | 0.0186 | -0.4219 |
-| R | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.9569 |
-| R | CK | hold_rising | rise | 0.0186 | 0.0186 | -0.2422 |
-| R | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.7422 |
+| T | CK | setup_rising | fall | 0.0186 | 0.0186 | 0.5781 |
+| T | CK | setup_rising | fall | 2.5074 | 2.5074 | 0.9731 |
+| T | CK | setup_rising | rise | 0.0186 | 0.0186 | 1.0000 |
+| T | CK | setup_rising | rise | 2.5074 | 2.5074 | 1.0800 |
+| T | CK | hold_rising | fall | 0.0186 | 0.0186 | -0.5547 |
+| T | CK | hold_rising | fall | 2.5074 | 2.5074 | -0.9647 |
+| T | CK | hold_rising | rise | 0.0186 | 0.0186 | -0.7266 |
+| T | CK | hold_rising | rise | 2.5074 | 2.5074 | -1.0766 |
+| R | CK | setup_rising | fall | 0.0186 | 0.0186 | 0.9141 |
+| R | CK | setup_rising | fall | 2.5074 | 2.5074 | 1.2341 |
+| R | CK | setup_rising | rise | 0.0186 | 0.0186 | 0.7344 |
+| R | CK | setup_rising | rise | 2.5074 | 2.5074 | 0.8594 |
+| R | CK | hold_rising | fall | 0.0186 | 0.0186 | -0.6094 |
+| R | CK | hold_rising | fall | 2.5074 | 2.5074 | -1.1744 |
+| R | CK | hold_rising | rise | 0.0186 | 0.0186 | -0.3750 |
+| R | CK | hold_rising | rise | 2.5074 | 2.5074 | -0.8800 |
 
 ## Leakage
 
 | corner | mean (pW) | per state |
 |---|---:|---|
-| typ | 636.1 | !T&!R&!CK&!Q: 601.6, !T&!R&!CK&Q: 633.4, !T&!R&CK&!Q: 624.2, !T&!R&CK&Q: 656.0, !T&R&!CK&!Q: 596.0, !T&R&!CK&Q: 658.4, !T&R&CK&!Q: 618.6, !T&R&CK&Q: 681.0, T&!R&!CK&!Q: 667.7, T&!R&!CK&Q: 625.1, T&!R&CK&!Q: 690.3, T&!R&CK&Q: 647.7, T&R&!CK&!Q: 619.3, T&R&!CK&Q: 596.6, T&R&CK&!Q: 641.9, T&R&CK&Q: 619.2 |
-| slow | 2668.5 | !T&!R&!CK&!Q: 2475.7, !T&!R&!CK&Q: 2466.0, !T&!R&CK&!Q: 2605.8, !T&!R&CK&Q: 2596.1, !T&R&!CK&!Q: 2259.4, !T&R&!CK&Q: 2678.5, !T&R&CK&!Q: 2389.5, !T&R&CK&Q: 2808.5, T&!R&!CK&!Q: 2963.4, T&!R&!CK&Q: 2943.0, T&!R&CK&!Q: 3093.4, T&!R&CK&Q: 3073.1, T&R&!CK&!Q: 2597.6, T&R&!CK&Q: 2444.4, T&R&CK&!Q: 2727.7, T&R&CK&Q: 2574.5 |
+| typ | 636.2 | !T&!R&!CK&!Q: 601.6, !T&!R&!CK&Q: 633.4, !T&!R&CK&!Q: 624.2, !T&!R&CK&Q: 656.0, !T&R&!CK&!Q: 596.0, !T&R&!CK&Q: 658.4, !T&R&CK&!Q: 618.6, !T&R&CK&Q: 681.0, T&!R&!CK&!Q: 667.6, T&!R&!CK&Q: 625.4, T&!R&CK&!Q: 690.2, T&!R&CK&Q: 647.9, T&R&!CK&!Q: 619.3, T&R&!CK&Q: 597.9, T&R&CK&!Q: 641.9, T&R&CK&Q: 620.4 |
+| slow | 2667.6 | !T&!R&!CK&!Q: 2474.7, !T&!R&!CK&Q: 2465.0, !T&!R&CK&!Q: 2604.8, !T&!R&CK&Q: 2595.1, !T&R&!CK&!Q: 2258.4, !T&R&!CK&Q: 2677.7, !T&R&CK&!Q: 2388.5, !T&R&CK&Q: 2807.8, T&!R&!CK&!Q: 2962.2, T&!R&!CK&Q: 2942.2, T&!R&CK&!Q: 3092.3, T&!R&CK&Q: 3072.3, T&R&!CK&!Q: 2596.8, T&R&!CK&Q: 2443.7, T&R&CK&!Q: 2726.9, T&R&CK&Q: 2573.8 |
 
 ## Critical charge
 
