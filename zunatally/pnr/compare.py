@@ -14,6 +14,7 @@ import time
 from pathlib import Path
 
 from .. import kit, rules
+from ..char import config as char_config, netlist as char_netlist
 from . import cdl, flow, platform as P, signoff, sta, views as V
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -104,7 +105,8 @@ def report(o, k, wall):
             "The two paths are not the same circuit: ours starts at the PHI port (clock buffer, the NORA",
             "stages, the sum cell, into the toggle bit's T pin); the kit's starts at a flip-flop's clock pin",
             "(clock-to-Q, the synthesised incrementer, into the D pin). Our cells' Liberty is characterised on",
-            "the hand-written schematics (`zunatally.char`), the kit's is the kit's own; power of the dynamic",
+            f"{char_netlist.description(char_config.settings()['netlist'])} (`zunatally.char`), the kit's is the "
+            "kit's own; power of the dynamic",
             "stages is what that Liberty's internal-power tables give at the stated activity.", "",
             f"Run time of the comparison: {wall:.0f} s.", ""]
     REPORT.write_text("\n".join(out))
