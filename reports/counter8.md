@@ -16,29 +16,29 @@ read from the ORFS results and OpenSTA reports of that run. Report only, no pass
 |---|---:|---:|---:|
 | instances (without fill) | 64 | 60 | 1.07 |
 | cell area (um2, LEF sizes, without fill) | 2010.4 | 869.1 | 2.31 |
-| critical path, clock edge -> register data pin (ns), typ | 0.933 | 1.098 | 0.85 |
+| critical path, clock edge -> register data pin (ns), typ | 1.066 | 1.098 | 0.97 |
 | instances on that path (launch to capture), typ | 7 | 5 |  |
-| worst setup slack at 10 ns (ns), typ | 3.118 | 8.154 |  |
-| power (uW), typ | 70.41 | 59.30 | 1.19 |
-| critical path, clock edge -> register data pin (ns), slow | 1.478 | 1.723 | 0.86 |
+| worst setup slack at 10 ns (ns), typ | 2.811 | 8.154 |  |
+| power (uW), typ | 84.33 | 59.30 | 1.42 |
+| critical path, clock edge -> register data pin (ns), slow | 1.691 | 1.723 | 0.98 |
 | instances on that path (launch to capture), slow | 7 | 5 |  |
-| worst setup slack at 10 ns (ns), slow | 2.303 | 7.649 |  |
-| power (uW), slow | 54.90 | 47.17 | 1.16 |
+| worst setup slack at 10 ns (ns), slow | 1.791 | 7.649 |  |
+| power (uW), slow | 64.95 | 47.17 | 1.38 |
 
 Critical paths (worst setup path into a register data pin):
 
 - ours, typ: PHI -> u63/T, launched by PHI
 - kit, typ: Q[0]$_SDFF_PP0_/Q -> Q[6]$_SDFF_PP0_/D, launched by CLK
-- ours, slow: PHI -> u63/T, launched by PHI
+- ours, slow: PHI -> u61/T, launched by PHI
 - kit, slow: Q[0]$_SDFF_PP0_/Q -> Q[7]$_SDFF_PP0_/D, launched by CLK
 
 ## Reading it
 
-The paper claims the NORA adder runs at about 0.7x the static adder's delay. Measured here (ours / kit, clock edge to register data pin): typ 0.85, slow 0.86.
+The paper claims the NORA adder runs at about 0.7x the static adder's delay. Measured here (ours / kit, clock edge to register data pin): typ 0.97, slow 0.98.
 The two paths are not the same circuit: ours starts at the PHI port (clock buffer, the NORA
 stages, the sum cell, into the toggle bit's T pin); the kit's starts at a flip-flop's clock pin
 (clock-to-Q, the synthesised incrementer, into the D pin). Our cells' Liberty is characterised on
-the hand-written schematics (`zunatally.char`), the kit's is the kit's own; power of the dynamic
+layouts extracted by klayout-pex in CC mode (device parasitics and every net and coupling capacitance, no wiring resistance) (`zunatally.char`), the kit's is the kit's own; power of the dynamic
 stages is what that Liberty's internal-power tables give at the stated activity.
 
-Run time of the comparison: 232 s.
+Run time of the comparison: 107 s.
