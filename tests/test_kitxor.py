@@ -40,3 +40,12 @@ def test_xor_fails_on_kit_copies():
     assert not got["zt_fake_nand2"]["ok"] and got["zt_fake_nand2"]["kit"] == "sg13g2_nand2_1"
     assert got["zt_fake_nand2"]["orient"] == "FN"
     assert kitxor.main(["--gds", str(g)]) == 1
+
+
+def test_committed_report_covers_every_cell():
+    text = (rules.ROOT / "reports" / "kitxor.md").read_text()
+    rows = {l.split("|")[1].strip(): l for l in text.splitlines() if l.startswith("| zt_")}
+    from zunatally import library
+    for name in library.names():
+        assert name in rows, f"reports/kitxor.md has no row for {name}: run 'python -m zunatally.checks.kitxor --report'"
+        assert rows[name].rstrip().endswith("| differs |"), rows[name]

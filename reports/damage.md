@@ -5,23 +5,29 @@ from a fresh build under build/damage/<damage>/ and must be caught by the check 
 (kit DRC: run_drc.py --no_density; kit LVS: run_lvs.py --run_mode=deep, verdict from the log;
 own deck: zunatally/checks/rhdeck.py). `make test` runs the same list (tests/test_damage.py).
 
-| damage             | cell                  | what                                                                                                | catching check    | verdict                                                                                                                       |
-|--------------------|-----------------------|-----------------------------------------------------------------------------------------------------|-------------------|-------------------------------------------------------------------------------------------------------------------------------|
-| m1-space-cut       | zt_inv_x1             | a Metal1 gap cut to 0.17 um (M1.b is 0.18)                                                          | kit DRC M1.b      | caught: kit DRC: 1 errors M1.b                                                                                                |
-| schematic-swap     | zt_buf_x2             | nets A and nA swapped in the schematic                                                              | kit LVS           | caught: kit LVS: mismatch                                                                                                     |
-| ring-gap           | zt_inv_x1             | 0.2 um gap cut across the ptap ring (mid strip)                                                     | own deck RH.GR    | caught: own deck: 2 violations RH.GR.closed,RH.GR.gap                                                                         |
-| ring-gap-ntap      | zt_nand2_n            | 0.2 um gap cut across the ntap ring (mid strip)                                                     | own deck RH.GR    | caught: own deck: 2 violations RH.GR.closed,RH.GR.gap                                                                         |
-| ring-gap-fill      | zt_fill_x2            | 0.2 um cut through the solid ptap of a fill cell                                                    | own deck RH.GR    | caught: own deck: 4 violations RH.GR.closed,RH.GR.gap                                                                         |
-| ring-gap-row       | zt_abut_array         | 0.5 um gap across the ntap mid strip at a seam of an abutted row                                    | own deck RH.GR    | caught: own deck: 5 violations RH.GR.closed,RH.GR.gap,RH.GR.row                                                               |
-| only-contact-drain | zt_buf_x2             | the single contact of the nA NMOS drain removed                                                     | kit LVS           | caught: kit LVS: mismatch                                                                                                     |
-| only-contact-pad   | zt_inv_x1             | the single contact of gate pad A removed                                                            | kit LVS           | caught: kit LVS: mismatch                                                                                                     |
-| inner-node-cut     | zt_buf_x2             | Metal1 wire of inner net nA cut                                                                     | kit LVS           | caught: kit LVS: mismatch                                                                                                     |
-| layout-swap        | zt_buf_x2             | gate nets A and nA swapped in the layout (pin label A onto nA)                                      | kit LVS           | caught: kit LVS: mismatch                                                                                                     |
-| layout-swap-aoi21  | zt_aoi21_n            | inputs A1 and B swapped in the layout (pins exchanged)                                              | kit LVS           | caught: kit LVS: mismatch                                                                                                     |
-| sd-closer          | zt_tc_sdpair          | sensitive drains X, Z 0.2 um closer than the rule (synthetic test cell, tests/cases/sdpair_cell.py) | own deck RH.SD    | caught: own deck: 1 violations RH.SD                                                                                          |
-| equiv-cut-node     | zt_buf_x2             | NMOS side of output Y cut in the extracted netlist                                                  | equivalence bench | caught: typ: FAIL 2 fails, first: step 0 0: Y=1.063 V, model 0; slow: FAIL 2 fails, first: step 0 0: Y=1.078 V, model 0       |
-| equiv-cut-tie      | zt_tiehi              | PMOS side of output HI cut in the extracted netlist (DC test)                                       | equivalence bench | caught: typ: FAIL HI=-449161000.000 V, model 1; slow: FAIL HI=-416472000.000 V, model 1                                       |
-| equiv-fill-leak    | zt_fill_x1            | 1 Mohm between VDD and VSS in the extracted netlist (DC test)                                       | equivalence bench | caught: typ: FAIL supply current 1.2e-06 A > 1e-09 A; slow: FAIL supply current 1.08e-06 A > 1e-09 A                          |
-| equiv-swap-inputs  | first asymmetric cell | labels of two inputs exchanged in the layout, re-extracted                                          | equivalence bench | caught: typ: FAIL 2 fails, first: step 3 0011: Y=1.200 V, model 0; slow: FAIL 2 fails, first: step 3 0011: Y=1.080 V, model 0 |
+| damage                  | cell                  | what                                                                                                | catching check     | verdict                                                                                                                                                                                                      |
+|-------------------------|-----------------------|-----------------------------------------------------------------------------------------------------|--------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| m1-space-cut            | zt_inv_x1             | a Metal1 gap cut to 0.17 um (M1.b is 0.18)                                                          | kit DRC M1.b       | caught: kit DRC: 1 errors M1.b                                                                                                                                                                               |
+| schematic-swap          | zt_buf_x2             | nets A and nA swapped in the schematic                                                              | kit LVS            | caught: kit LVS: mismatch                                                                                                                                                                                    |
+| ring-gap                | zt_inv_x1             | 0.2 um gap cut across the ptap ring (mid strip)                                                     | own deck RH.GR     | caught: own deck: 2 violations RH.GR.closed,RH.GR.gap                                                                                                                                                        |
+| ring-gap-ntap           | zt_nand2_n            | 0.2 um gap cut across the ntap ring (mid strip)                                                     | own deck RH.GR     | caught: own deck: 2 violations RH.GR.closed,RH.GR.gap                                                                                                                                                        |
+| ring-gap-fill           | zt_fill_x2            | 0.2 um cut through the solid ptap of a fill cell                                                    | own deck RH.GR     | caught: own deck: 4 violations RH.GR.closed,RH.GR.gap                                                                                                                                                        |
+| ring-gap-row            | zt_abut_array         | 0.5 um gap across the ntap mid strip at a seam of an abutted row                                    | own deck RH.GR     | caught: own deck: 5 violations RH.GR.closed,RH.GR.gap,RH.GR.row                                                                                                                                              |
+| only-contact-drain      | zt_buf_x2             | the single contact of the nA NMOS drain removed                                                     | kit LVS            | caught: kit LVS: mismatch                                                                                                                                                                                    |
+| only-contact-pad        | zt_inv_x1             | the single contact of gate pad A removed                                                            | kit LVS            | caught: kit LVS: mismatch                                                                                                                                                                                    |
+| inner-node-cut          | zt_buf_x2             | Metal1 wire of inner net nA cut                                                                     | kit LVS            | caught: kit LVS: mismatch                                                                                                                                                                                    |
+| layout-swap             | zt_buf_x2             | gate nets A and nA swapped in the layout (pin label A onto nA)                                      | kit LVS            | caught: kit LVS: mismatch                                                                                                                                                                                    |
+| layout-swap-aoi21       | zt_aoi21_n            | inputs A1 and B swapped in the layout (pins exchanged)                                              | kit LVS            | caught: kit LVS: mismatch                                                                                                                                                                                    |
+| sd-closer               | zt_tc_sdpair          | sensitive drains X, Z 0.2 um closer than the rule (synthetic test cell, tests/cases/sdpair_cell.py) | own deck RH.SD     | caught: own deck: 1 violations RH.SD                                                                                                                                                                         |
+| equiv-cut-node          | zt_buf_x2             | NMOS side of output Y cut in the extracted netlist                                                  | equivalence bench  | caught: typ: FAIL 2 fails, first: step 0 0: Y=1.063 V, model 0; slow: FAIL 2 fails, first: step 0 0: Y=1.078 V, model 0                                                                                      |
+| equiv-cut-tie           | zt_tiehi              | PMOS side of output HI cut in the extracted netlist (DC test)                                       | equivalence bench  | caught: typ: FAIL HI=-449161000.000 V, model 1; slow: FAIL HI=-416472000.000 V, model 1                                                                                                                      |
+| equiv-fill-leak         | zt_fill_x1            | 1 Mohm between VDD and VSS in the extracted netlist (DC test)                                       | equivalence bench  | caught: typ: FAIL supply current 1.2e-06 A > 1e-09 A; slow: FAIL supply current 1.08e-06 A > 1e-09 A                                                                                                         |
+| equiv-swap-inputs       | first asymmetric cell | labels of two inputs exchanged in the layout, re-extracted                                          | equivalence bench  | caught: typ: FAIL 2 fails, first: step 3 0011: Y=1.200 V, model 0; slow: FAIL 2 fails, first: step 3 0011: Y=1.080 V, model 0                                                                                |
+| inner-node-cut+equiv    | zt_buf_x2             | Metal1 wire of inner net nA cut                                                                     | equivalence bench  | caught: typ: FAIL 1 fails, first: step 1 1: Y=0.059 V, model 1; slow: FAIL 1 fails, first: step 1 1: Y=0.039 V, model 1                                                                                      |
+| layout-swap+equiv       | zt_buf_x2             | gate nets A and nA swapped in the layout (pin label A onto nA)                                      | equivalence bench  | caught: typ: FAIL 3 fails, first: step 0 0: Y=1.200 V, model 0; slow: FAIL 3 fails, first: step 0 0: Y=1.080 V, model 0                                                                                      |
+| layout-swap-aoi21+equiv | zt_aoi21_n            | inputs A1 and B swapped in the layout (pins exchanged)                                              | equivalence bench  | caught: typ: FAIL 2 fails, first: step 3 0011: Y=1.200 V, model 0; slow: FAIL 2 fails, first: step 3 0011: Y=1.080 V, model 0                                                                                |
+| keeper-removed          | every dynamic cell    | keeper devices (MK*) removed from the netlist (Qcrit at the dynamic node must drop)                 | qcrit keeper check | caught: 6/6 flagged, worst Qcrit intact -> without keeper (fC): zt_aoi21_n 12.1 -> 8.2, zt_nand2_n 18.0 -> 7.8, zt_nand2_p 14.5 -> 8.6, zt_nor2_n 11.4 -> 8.2, zt_nor2_p 14.7 -> 8.6, zt_oai21_p 14.6 -> 8.9 |
+| lef-pin-moved           | zt_inv_x1             | LEF pin A moved one site off its layout shape                                                       | lef-vs-layout      | caught: lef-vs-layout: zt_inv_x1: pin A on Metal1: LEF and layout differ by 0.5474 um2 around (0.35,1.59;1.09,3.01)                                                                                          |
+| lib-delay-halved        | zt_inv_x1             | typ Liberty cell_rise table of A->Y halved                                                          | arc re-simulation  | caught: re-simulation: zt_inv_x1 A->Y cell_rise @ 0.4594 ns, 0.0837 pF table 0.2577 ns, simulated 0.5214 ns (+102 %)                                                                                         |
 
-16/16 damaged copies caught.
+22/22 damaged copies caught.
