@@ -10,6 +10,7 @@ The kit's own cells (validation only) come from the kit's SPICE netlist.
 CDL writes transistors as M lines; in the kit's ngspice models sg13_lv_nmos /
 sg13_lv_pmos are subcircuits, so M lines become X lines.
 """
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,7 +33,7 @@ class Netlist:
     path: Path
 
 
-def path_for(cell, source):
+def path_for(cell, source, gds=None):
     if source == "schematic":
         return ROOT / "cells" / cell / f"{cell}.cdl"
     if source == "extracted":
@@ -41,10 +42,21 @@ def path_for(cell, source):
         from .config import settings
         tool, _ = pex.primary()
         try:
-            return pex.extract(cell_gds(cell), cell, tool=tool, mode=settings()["pex_mode"])
+            return pex.extract(gds or cell_gds(cell), cell, tool=tool, mode=settings()["pex_mode"])
         except pex.PexError as e:
             raise NetlistError(f"{cell}: extraction failed: {str(e).splitlines()[0]}")
     raise NetlistError(f"characterisation.netlist: unknown source {source!r} (one of {', '.join(SOURCES)})")
+
+
+def prepare(cells, source, jobs):
+    """Extract the cells' layouts `jobs` at a time (cached; the generator runs one cell
+    after the other) so that load() finds them."""
+    if source != "extracted":
+        return
+    from ..equiv.run import cell_gds
+    gds = {c: cell_gds(c) for c in cells}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        list(pool.map(lambda c: path_for(c, source, gds[c]), cells))
 
 
 def _join_continuations(text):

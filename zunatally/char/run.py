@@ -117,8 +117,9 @@ class Job:
         return res, False
 
 
-def context(cells, corners, source=None, out=OUT, netlist_of=None, specs=None):
-    """Everything the jobs share. netlist_of/specs let the kit validation use kit cells."""
+def context(cells, corners, source=None, out=OUT, netlist_of=None, specs=None, jobs=1):
+    """Everything the jobs share. netlist_of/specs let the kit validation use kit cells.
+    Extracted netlists are made `jobs` at a time first."""
     s = config.settings()
     source = source or s["netlist"]
     specs = specs or {c: library.get(c) for c in cells}
@@ -126,10 +127,12 @@ def context(cells, corners, source=None, out=OUT, netlist_of=None, specs=None):
     ctx = {"settings": s, "source": source, "out": Path(out), "code": _code_hash(),
            "th": config.thresholds(), "specs": specs,
            "plans": {c: _plan.plan(specs[c]) for c in cells},
-           "netlists": {c: load(c) for c in cells},
            "index": {c: config.index(specs[c].kit_equiv) for c in cells},
            "cindex": config.constraint_index(s["constraint_points"]),
            "shapes": {}}
+    if netlist_of is None:
+        netlist.prepare(cells, source, jobs)
+    ctx["netlists"] = {c: load(c) for c in cells}
     drv = library.get(s["driver_cell"])
     ins = [p for p, d in drv.ports.items() if d == "input"]
     outs = [p for p, d in drv.ports.items() if d == "output"]
@@ -143,8 +146,8 @@ def characterise(cells, corners, jobs=2, source=None, out=OUT, quiet=False, netl
                  shapes=None):
     """-> {(cell, corner name): result dict}; prints progress and a table.
     shapes: input waveform shapes to use instead of the driver's (comparison runs)."""
-    ctx = context(cells, corners, source, out, netlist_of, specs)
     t0 = time.time()
+    ctx = context(cells, corners, source, out, netlist_of, specs, jobs)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     say = (lambda *a: None) if quiet else (lambda *a: print(*a, flush=True))
     dnl, din, dout = ctx["driver"]
