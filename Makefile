@@ -17,6 +17,8 @@ help:
 	@echo "make            build every cell and view, run sign-off, print the table"
 	@echo "make test       run the test suite (what CI runs)"
 	@echo "make cell CELL=zt_inv_x1   build and sign off one cell"
+	@echo "make views / datasheets / extracted / qcrit / sizing / clockdrv / counter-spice / pnr / corners"
+	@echo "                regenerate one view or report (see README)"
 	@echo "make clean      remove build/"
 
 $(VENV)/.stamp: requirements.txt
@@ -109,3 +111,11 @@ pnr: venv
 
 pnr-compare: venv
 	$(PY) -m zunatally.pnr.compare --cores $(PNR_CORES)
+
+# ---- corners beyond sign-off (zunatally/corners.py): equivalence bench, clock-driver proof and
+# Liberty (build/corners/lib) at every corner of the rule table that no sign-off bench runs,
+# or at CORNERS=fast,sf,...; writes reports/corners.md (default set only)
+.PHONY: corners
+CORNERS ?=
+corners: venv pex-venv
+	$(PY) -m zunatally.corners -j $(JOBS) $(CORNERS)

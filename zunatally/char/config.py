@@ -23,9 +23,10 @@ class Corner:
 
 
 def corners(r=None, names=None):
+    """The named corners, by default those of characterisation.corners (the committed Liberty)."""
     r = r or _rules.load()
     table = r["corners"]
-    names = names or list(table)
+    names = names or settings(r)["corners"]
     out = []
     for n in names:
         if n not in table:
@@ -46,7 +47,8 @@ _SETTINGS = {"netlist": lambda v: v in SOURCES, "driver_cell": lambda v: isinsta
              "seq_settle": lambda v: isinstance(v, (int, float)) and v > 0,
              "leakage_hold": lambda v: isinstance(v, (int, float)) and v > 0,
              "leakage_max_step": lambda v: isinstance(v, (int, float)) and v > 0,
-             "pex_mode": lambda v: v in ("CC", "RC")}
+             "pex_mode": lambda v: v in ("CC", "RC"),
+             "corners": lambda v: isinstance(v, list) and v and all(isinstance(x, str) for x in v)}
 
 
 def settings(r=None):

@@ -46,7 +46,7 @@ def sweep_widths(r, arg=None):
 
 
 def corners_of(r, arg=None):
-    cs = arg.split(",") if arg else list(r["corners"])
+    cs = arg.split(",") if arg else list(r["sizing.corners"])
     for c in cs:
         if c not in r["corners"]:
             raise SweepError(f"rules/sg13g2_rh.yaml: corner '{c}' not in 'corners' (known: {', '.join(r['corners'])})")

@@ -15,7 +15,9 @@ make test   # the test suite; this is what CI runs (.ci/run)
 Both are idempotent: the venv is made once, GDS files are only rewritten when
 their bytes change, and check results are cached by content hash in `build/cache`.
 
-Other tasks: `make cell CELL=zt_inv_x1` (one cell), `make clean`.
+Other tasks: `make cell CELL=zt_inv_x1` (one cell), `make views`, `make datasheets`,
+`make extracted`, `make qcrit`, `make sizing`, `make clockdrv`, `make counter-spice`,
+`make pnr`, `make pnr-compare`, `make corners`, `make clean`.
 
 Wall time on 2 cores, fresh clone (`taskset -c 0,1`): `make test` 2135 s (35.6 min;
 pytest 2084 s, of which the views regeneration 595 s) on commit 6aab66b; `make` 1360 s
@@ -162,12 +164,27 @@ the stock platform and writes `reports/counter8.md`. Views come from `lib/`
 `make views` regenerates `lib/lef/zuna_tally.lef`, `lib/lib/zuna_tally_{typ_1p20V_25C,slow_1p08V_125C}.lib`
 and `lib/verilog/zuna_tally.v`; `make datasheets` writes `docs/cells/`. The Liberty
 comes from the project's own ngspice characteriser (`zunatally/char/`, one module per
-measurement), run on the hand-written schematics (stated in the Liberty header).
-Extracted netlists (klayout-pex CC, `characterisation.netlist: extracted`) work and
-cost the same time, but kpex numbers nets differently on each run, which moves the
-last printed digits, so the committed Liberty could not equal a fresh one; see the
-`characterisation` block of the rule table. `make test` regenerates every view and
-compares it byte for byte with the committed one (`tests/test_views.py`).
+measurement), run on each cell's layout extracted by klayout-pex in CC mode
+(`characterisation.netlist: extracted`, stated in the Liberty header). kpex numbers
+internal nets differently on each run, so the characteriser reads the netlist in a
+canonical form (`zunatally/pex/canonical.py`: devices and nets take their schematic
+names by matching the extracted devices to the hand-written schematic, capacitors are
+summed per pair of nets and sorted); a fresh clone then regenerates the committed
+Liberty byte for byte. `make test` regenerates every view and compares it byte for byte
+with the committed one (`tests/test_views.py`). Characterising the library (22 cells,
+typ and slow, 120 ngspice sessions) took 452 s wall with `-j 2` on 2 cores
+(`taskset -c 0,1 make` on a fresh clone, ngspice CPU 901 s).
+
+## More corners (next release)
+
+The rule table's `corners` holds every corner a bench can run at: typ and slow (sign-off:
+each bench lists the corners it signs off at, e.g. `equiv.corners`,
+`characterisation.corners`) and fast (`mos_ff`, 1.32 V, -40 C, the kit's fast Liberty
+corner), sf and fs (skewed, 1.20 V, 25 C). `make corners` (`python -m zunatally.corners`)
+runs, at every corner no sign-off bench runs (or `make corners CORNERS=fast,sf`): the
+post-extraction equivalence bench on every cell, the clock driver's per-stage precharge
+proof, and the characterisation into `build/corners/lib/` (not committed), and writes
+`reports/corners.md`. A corner is added with one line in the rule table.
 
 ## Status
 
