@@ -18,9 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 OUT = ROOT / "build" / "counter"
 
 
-def stream(cycles, seed):
+def stream(cycles, seed, reset_every=1500):
     """Stimulus words {R, HIT}: a reset first, then bursts (hit rate 0.9),
-    idle gaps (rate 0) and background (0.3); a reset every ~1500 cycles."""
+    idle gaps (rate 0) and background (0.3); a reset every ~reset_every cycles
+    (0: none after the first, so a wide counter can wrap)."""
     rng = random.Random(seed)
     words, mode, left = ["10"], "bg", 0
     while len(words) < cycles:
@@ -28,19 +29,22 @@ def stream(cycles, seed):
             mode = rng.choice(["burst", "idle", "bg"])
             left = rng.randint(5, 300)
         rate = {"burst": 0.9, "idle": 0.0, "bg": 0.3}[mode]
-        r = rng.random() < 1 / 1500
+        r = bool(reset_every) and rng.random() < 1 / reset_every
         words.append(("1" if r else "0") + ("1" if rng.random() < rate else "0"))
         left -= 1
     return words
 
 
-def run(n=8, cycles=6000, seed=1, net=None):
+def run(n=8, cycles=6000, seed=1, net=None, reset_every=1500):
+    """Simulate `net` (default: the generated n-bit counter) on stream(cycles, seed, reset_every)."""
     OUT.mkdir(parents=True, exist_ok=True)
-    net = Path(net) if net else OUT / f"counter{n}.v"
-    if net is None or not net.exists():
+    if net:
+        net = Path(net)
+    else:
+        net = OUT / f"counter{n}.v"
         net.write_text(netlist.counter(n))
     stim = OUT / f"stim_{n}_{seed}.txt"
-    stim.write_text("\n".join(stream(cycles, seed)) + "\n")
+    stim.write_text("\n".join(stream(cycles, seed, reset_every)) + "\n")
     tb = (Path(__file__).parent / "tb_counter.v").read_text()
     tb = tb.replace("@N@", str(n)).replace("@NCYC@", str(cycles)).replace("@STIM@", str(stim))
     tbf = OUT / f"tb_counter{n}.v"

@@ -1,7 +1,8 @@
 // Random hit-stream bench for the structural counter (template: N, NCYC, STIM).
 // Each cycle: HIT and R set during precharge, PHI=1 (evaluate), OLE rises
 // (the toggle bits capture), OLE falls, PHI=0 (precharge). A behavioural
-// count is kept beside the netlist and compared every cycle.
+// count is kept beside the netlist and compared every cycle, and the carry
+// out CO is checked in evaluate, before OLE rises.
 `timescale 1ns/1ps
 module tb;
   localparam N = @N@, NCYC = @NCYC@;
@@ -18,7 +19,12 @@ module tb;
     for (c = 0; c < NCYC; c = c + 1) begin
       {R, HIT} = stim[c];
       #2 PHI = 1;
-      #5 OLE = 1;
+      #5;
+      if (CO !== (HIT & (&Q))) begin   // carry out of Q + HIT, valid in evaluate
+        errors = errors + 1;
+        if (errors < 10) $display("cycle %0d: CO=%b with Q=%b HIT=%b", c, CO, Q, HIT);
+      end
+      OLE = 1;
       #2 OLE = 0;
       #1 PHI = 0;
       if (R) begin expq = 0; resets = resets + 1; end
