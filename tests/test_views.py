@@ -12,7 +12,7 @@ import pytest
 
 from zunatally import kit, library
 from zunatally.char import config, resim
-from zunatally.views import __main__ as views, layout, lefcheck
+from zunatally.views import __main__ as views, energycheck, layout, lefcheck
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = config.corners()
@@ -87,3 +87,18 @@ def test_verilog_compiles(tmp_path):
     assert r.returncode == 0, r.stderr
     mods = re.findall(r"^module (\w+)", COMMITTED["v"].read_text(), re.M)
     assert sorted(mods) == sorted(library.names())
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
+def test_internal_energy_of_a_full_cycle_is_not_negative(corner):
+    bad = energycheck.problems(COMMITTED[corner.name].read_text())
+    assert not bad, bad[:5]
+
+
+def test_energy_check_reads_the_kit_and_fails_on_a_damaged_table():
+    kit_lib = kit.stdcell("lib", "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    assert len(energycheck._GROUP.findall(kit_lib)) > 100 and energycheck.problems(kit_lib) == []
+    text = COMMITTED[CORNERS[0].name].read_text()
+    m = re.search(r"fall_power \(\w+\) \{.*?values \( \\\n\s*\"([-\d.]+)", text, re.S)
+    bad = text[:m.start(1)] + "-0.0500000" + text[m.end(1):]
+    assert energycheck.problems(bad)

@@ -79,7 +79,7 @@ def _block(m, pt, slew, load, data_slew, max_load, shapes, corner, th, stretch, 
         f"meas tran s2 TRIG v(q) VAL={lo_f:.5f} FALL=1 TD={w2[0]:.6e} TARG v(q) VAL={hi_f:.5f} FALL=1 TD={w2[0]:.6e}",
         f"meas tran v1 FIND v(q) AT={w1[1]:.6e}",
         f"meas tran v2 FIND v(q) AT={w2[1]:.6e}",
-    ] + power.meas_lines(0, w1, w2)
+    ] + power.meas_lines(0, w1, w2, ["q"])
     lines.append(ngspice.echo("A", pt, {n: n for n in MEAS}))
     lines.append(ngspice.echo("P", pt, {n: f"{n}_0" for n in power.RESULTS}))
     return lines + ["destroy all"], (w1[1] - w1[0], w2[1] - w2[0])
@@ -129,8 +129,8 @@ def measure(nl, m, corner, th, shapes, slews, loads, workdir, settle_limit, max_
             load = loads[pt[1]] * 1e-12
             got[pt] = {"d1": v["d1"] * 1e9, "s1": v["s1"] * th["derate"] * 1e9,
                        "d2": v["d2"] * 1e9, "s2": v["s2"] * th["derate"] * 1e9,
-                       "e1": power.energy(p, 1, w1, corner.vdd, load),
-                       "e2": power.energy(p, 2, w2, corner.vdd, load)}
+                       "e1": power.energy(p, 1, corner.vdd, load),
+                       "e2": power.energy(p, 2, corner.vdd, load)}
         todo = sorted(bad)
         if not todo:
             break

@@ -77,8 +77,8 @@ def _point_block(arcs, pt, slew, load, max_load, shapes, corner, th, stretch, ma
             f"meas tran v2_{k} FIND v({out}) AT={w2[1]:.6e}",
         ]
         res.append(ngspice.echo("A", (pt[0], pt[1], k), {n: f"{n}_{k}" for n in MEAS}))
-    for g, _ in enumerate(groups(arcs)):
-        lines += power.meas_lines(g, w1, w2)
+    for g, (_, _, ks) in enumerate(groups(arcs)):
+        lines += power.meas_lines(g, w1, w2, [f"o{k}" for k in ks])
         res.append(ngspice.echo("P", (pt[0], pt[1], g), {n: f"{n}_{g}" for n in power.RESULTS}))
     return lines + res + ["destroy all"], (w1[1] - w1[0], w2[1] - w2[0])
 
@@ -150,11 +150,10 @@ def measure(nl, arcs, corner, th, shapes, slews, loads, workdir, settle_limit, m
                 if p is None or any(v is None for v in p.values()):
                     bad.add((i, j))
                     continue
-                w1, w2 = wins[(i, j)]
                 load = loads[j] * 1e-12
                 # the group's energy, split evenly over its arcs (all switch together)
-                e1 = power.energy(p, 1, w1, corner.vdd, load * len(ks)) / len(ks)
-                e2 = power.energy(p, 2, w2, corner.vdd, load * len(ks)) / len(ks)
+                e1 = power.energy(p, 1, corner.vdd, load) / len(ks)
+                e2 = power.energy(p, 2, corner.vdd, load) / len(ks)
                 for k in ks:
                     if (i, j, k) in got:
                         got[(i, j, k)].update(e1=e1, e2=e2)

@@ -6,30 +6,49 @@ charge (C*V through VDD on a rising output, through VSS on a falling one),
 the short-circuit charge, the cell's internal nodes and the gate charge the
 input pushes through the cell into the rails (it leaves through VDD on one
 input edge and comes back on the other). Taking the mean of the VDD and the
-VSS charge splits the latter evenly between the two edges; less the static
-current over the window, times VDD, less C*VDD^2/2 (the load's switching
-energy, which the tool adds itself) is the internal energy. Over a rise and
-a fall this sums to the supply energy less C*VDD^2, as Liberty wants.
+VSS charge splits the latter evenly between the two edges; less half the
+load charge that moved in the window, C*|dV| of every output, times VDD, is
+the internal energy (the tool adds the load's C*VDD^2/2 itself). Over a rise
+and a fall this sums to the supply energy less C*VDD^2, as Liberty wants.
+
+A window ends when the outputs are within settle_limit of their rails, not
+when the supply current has settled: through a weak keeper a 0.3 pF load
+still draws microamps then. Neither C*VDD (charge that has not yet flowed)
+nor the current at the window end (that charging current, not leakage) may
+enter the sum; the load's tail past the window is load charge only (0.04 fJ
+of 2.62 on zt_aoi21_n A1 rise, typ, 2.5 ns, 0.3 pF). Leakage is left in: at
+most 2.7 nW (zt_sum2 slow) over <= 100 ns, < 0.3 fJ; 4e-4 fJ at that point.
+What is left of the first edge when the second window opens is counted there
+(out through one rail, back in through the other): up to 0.73 fJ on the
+inverters' mid-load points. Windows long enough to remove it cost 42 % more
+ngspice time, which the CI budget does not hold.
 Liberty unit: pJ (pF * V^2)."""
 
 
-def meas_lines(k, w1, w2):
-    """ngspice measurements for arc k (sources vdd<k>, vss<k>): charge and
-    end current of both windows."""
+def meas_lines(k, w1, w2, outs):
+    """ngspice measurements for group k (sources vdd<k>, vss<k>, output nodes
+    outs): the supply charges of both windows, and dv<n>_k, the sum over the
+    outputs of |v(end) - v(start)| of window n."""
     out = []
     for n, (a, b) in ((1, w1), (2, w2)):
         for src in ("vdd", "vss"):
-            out += [f"meas tran q{src}{n}_{k} INTEG i({src}{k}) FROM={a:.6e} TO={b:.6e}",
-                    f"meas tran i{src}{n}_{k} FIND i({src}{k}) AT={b:.6e}"]
+            out.append(f"meas tran q{src}{n}_{k} INTEG i({src}{k}) FROM={a:.6e} TO={b:.6e}")
+    for m, o in enumerate(outs):
+        for n, w in ((1, w1), (2, w2)):
+            for e, t in zip("ab", w):
+                out.append(f"meas tran u{n}{e}_{k}_{m} FIND v({o}) AT={t:.6e}")
+    for n in (1, 2):
+        out.append(f"let dv{n}_{k} = " + " + ".join(f"abs(u{n}b_{k}_{m} - u{n}a_{k}_{m})"
+                                                   for m in range(len(outs))))
     return out
 
 
-RESULTS = ["qvdd1", "ivdd1", "qvss1", "ivss1", "qvdd2", "ivdd2", "qvss2", "ivss2"]
+RESULTS = ["qvdd1", "qvss1", "qvdd2", "qvss2", "dv1", "dv2"]
 
-
-def energy(vals, n, window, vdd, load):
-    """pJ for window n (1 or 2); source currents are positive from + to - terminal,
-    so the VDD source delivers negative current and the VSS source takes positive."""
-    q_vdd = -(vals[f"qvdd{n}"] - vals[f"ivdd{n}"] * window)
-    q_vss = vals[f"qvss{n}"] - vals[f"ivss{n}"] * window
-    return (0.5 * (q_vdd + q_vss) * vdd - 0.5 * load * vdd * vdd) * 1e12
+def energy(vals, n, vdd, load):
+    """pJ for window n (1 or 2), load in F on each output; source currents are
+    positive from + to - terminal, so the VDD source delivers negative current
+    and the VSS source takes positive."""
+    q_vdd = -vals[f"qvdd{n}"]
+    q_vss = vals[f"qvss{n}"]
+    return (0.5 * (q_vdd + q_vss) - 0.5 * load * vals[f"dv{n}"]) * vdd * 1e12
