@@ -19,11 +19,11 @@ read from the ORFS results and OpenSTA reports of that run. Report only, no pass
 | critical path, clock edge -> register data pin (ns), typ | 1.066 | 1.098 | 0.97 |
 | instances on that path (launch to capture), typ | 7 | 5 |  |
 | worst setup slack at 10 ns (ns), typ | 2.811 | 8.154 |  |
-| power (uW), typ | 84.33 | 59.30 | 1.42 |
+| power (uW), typ | 84.48 | 59.30 | 1.42 |
 | critical path, clock edge -> register data pin (ns), slow | 1.691 | 1.723 | 0.98 |
 | instances on that path (launch to capture), slow | 7 | 5 |  |
 | worst setup slack at 10 ns (ns), slow | 1.791 | 7.649 |  |
-| power (uW), slow | 64.95 | 47.17 | 1.38 |
+| power (uW), slow | 66.17 | 47.17 | 1.40 |
 
 Critical paths (worst setup path into a register data pin):
 
@@ -41,4 +41,4 @@ stages, the sum cell, into the toggle bit's T pin); the kit's starts at a flip-f
 layouts extracted by klayout-pex in CC mode (device parasitics and every net and coupling capacitance, no wiring resistance) (`zunatally.char`), the kit's is the kit's own; power of the dynamic
 stages is what that Liberty's internal-power tables give at the stated activity.
 
-Run time of the comparison: 107 s.
+Run time of the comparison: 117 s.
