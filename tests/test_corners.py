@@ -31,7 +31,7 @@ def _problems(text):
     for c in extra:
         row = next((l for l in text.splitlines() if l.startswith(f"| {c} |")), None)
         n = len(library.names())
-        if row is None or f"| {n} of {n} |" not in row or "| PASS |" not in row:
+        if row is None or f"| {n} of {n} |" not in row or "| PASS |" not in row or not row.endswith(f"| {n} |"):
             out.append(f"corner {c}: {row}")
     for name in library.names():
         row = next((l for l in text.splitlines() if l.startswith(f"| {name} |")), "")
@@ -50,3 +50,12 @@ def test_committed_report_covers_every_corner_and_cell():
 def test_report_check_fails_on_a_missing_row(cut):
     text = "\n".join(l for l in REPORT.read_text().splitlines() if not l.startswith(cut))
     assert _problems(text)
+
+
+def test_sta_read_check_fails_on_a_broken_liberty(tmp_path):
+    lib = rules.ROOT / "lib" / "lib" / "zuna_tally_typ_1p20V_25C.lib"
+    corners.OUT.mkdir(parents=True, exist_ok=True)
+    assert corners.sta_cells(lib) == len(library.names())
+    bad = tmp_path / "broken.lib"
+    bad.write_text(lib.read_text().replace("cell (zt_inv_x1)", "cell (zt_inv_x1", 1))
+    assert corners.sta_cells(bad) == -1

@@ -7,10 +7,12 @@ bench lists (the sign-off ones, typ and slow, are run by `make test`). Per corne
   equivalence  every cell's extracted netlist against its Verilog model (zunatally.equiv)
   clock driver the self-timed driver's per-stage precharge proof (zunatally.clockdrv)
   Liberty      the library characterised into build/corners/lib/ (zunatally.views; not
-               committed: the committed Liberty is characterisation.corners)
+               committed: the committed Liberty is characterisation.corners), read by OpenSTA
 Writes reports/corners.md; exit 1 when a cell or a proof fails at any corner.
 """
 import argparse
+import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -47,10 +49,8 @@ def select(r, names=None):
 
 def _clock_driver(corners, jobs, say):
     cfg = cd_config.load(rules.load())
-    cells = {g.cell for g in cd_bench.tree.build(cfg.n)[0]} | {cd_bench.REG_CELL}
-    cells |= {c for _, c, _ in cd_run.driver.instances(cfg.stages, cfg.chain, None, cfg.ole_slow)}
     cd_bench.OUT.mkdir(parents=True, exist_ok=True)
-    cd_netlists.load(cells, cfg.netlist, cd_bench.OUT, cfg.pex_mode)
+    cd_netlists.load(cd_run.block_cells(cfg), cfg.netlist, cd_bench.OUT, cfg.pex_mode)
     out = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:      # one ngspice session per corner
         futs = {c: ex.submit(cd_run.staggered, cfg, c, source=cfg.netlist) for c in corners}
@@ -63,6 +63,18 @@ def _clock_driver(corners, jobs, say):
     return out
 
 
+def sta_cells(lib):
+    """Number of cells OpenSTA reads from a Liberty file; -1 when it reports an error or warning."""
+    tcl = OUT / "read_liberty.tcl"
+    tcl.write_text(f"read_liberty {lib}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    log = p.stdout + p.stderr
+    m = re.search(r"^CELLS (\d+)$", log, re.M)
+    if p.returncode or not m or re.search(r"\b(error|warning)\b", log, re.I):
+        return -1
+    return int(m.group(1))
+
+
 def render(r, corners, equiv, clock, libs, wall):
     t = r["corners"]
     lines = ["# Corners beyond sign-off", "",
@@ -72,8 +84,8 @@ def render(r, corners, equiv, clock, libs, wall):
              "Clock driver: the per-stage precharge proof of zt_clkdrv (as reports/clockdrv.md), smallest margin "
              "over the stages. Liberty: characterised into build/corners/lib/ (not committed).", "",
              "| corner | model | VDD (V) | T (C) | cells passing equivalence | worst swing (% VDD) | "
-             "clock-driver proof | smallest margin (ps) | Liberty |",
-             "|---|---|---:|---:|---:|---:|---|---:|---|"]
+             "clock-driver proof | smallest margin (ps) | Liberty | cells OpenSTA reads |",
+             "|---|---|---:|---:|---:|---:|---|---:|---|---:|"]
     for c in corners:
         rows = [x for x in equiv if x.corner == c]
         sw = [x.swing for x in rows if x.swing is not None]
@@ -81,7 +93,7 @@ def render(r, corners, equiv, clock, libs, wall):
         lines.append(f"| {c} | {t[c]['model']} | {t[c]['vdd']:.2f} | {t[c]['temp']} | "
                      f"{sum(x.ok for x in rows)} of {len(rows)} | {100 * min(sw):.1f} | "
                      f"{'PASS' if ok else 'FAIL'} | {'-' if m is None else f'{m * 1e12:.0f}'} | "
-                     f"`{libs[c].relative_to(ROOT)}` |")
+                     f"`{libs[c].relative_to(ROOT)}` | {sta_cells(libs[c])} |")
     lines += ["", "Equivalence per cell:", "",
               "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     by = {(x.cell, x.corner): x for x in equiv}
@@ -119,7 +131,8 @@ def main(argv=None):
     if not a.no_report and not a.corners:
         REPORT.write_text(text)
         print(f"wrote {REPORT.relative_to(ROOT)}")
-    return 0 if all(x.ok for x in equiv) and all(ok for ok, _ in clock.values()) else 1
+    read = all(sta_cells(p) == len(library.names()) for p in libs.values())
+    return 0 if all(x.ok for x in equiv) and all(ok for ok, _ in clock.values()) and read else 1
 
 
 if __name__ == "__main__":

@@ -33,6 +33,12 @@ def block_files(cfg):
             (NETLIST_DIR / f"{name}.sp", driver.spice(cfg.stages, cfg.chain, ports, None, None, cfg.ole_slow))]
 
 
+def block_cells(cfg):
+    """Library cells of the bench: the NORA tree, its register and the clock driver."""
+    cells = {g.cell for g in bench.tree.build(cfg.n)[0]} | {bench.REG_CELL}
+    return cells | {c for _, c, _ in driver.instances(cfg.stages, cfg.chain, None, cfg.ole_slow)}
+
+
 def staggered(cfg, corner, early=None, tag=None, source=None):
     """One staggered run and its proof: (run, Proof)."""
     r = bench.run(cfg, corner, "staggered", early=early, tag=tag, source=source)
@@ -85,10 +91,7 @@ def main(argv=None):
         if not path.exists() or path.read_text() != text:
             path.write_text(text)
         print(f"[netlist] {path.relative_to(ROOT)}")
-    cells = set()
-    for g in bench.tree.build(cfg.n)[0]:
-        cells.add(g.cell)
-    cells |= {bench.REG_CELL} | {c for _, c, _ in driver.instances(cfg.stages, cfg.chain, None, cfg.ole_slow)}
+    cells = block_cells(cfg)
     t = time.time()
     (bench.OUT).mkdir(parents=True, exist_ok=True)
     netlists.load(cells, source, bench.OUT, cfg.pex_mode)       # extract once, before the parallel runs
