@@ -23,7 +23,7 @@ ALPHAS = [1.0, 2.5, 4.0]
 @pytest.fixture(scope="module")
 def reduced():
     r = rules.load()
-    corners = list(r["corners"])
+    corners = sweep.corners_of(r)          # sizing.corners: typ and slow
     # one process per alpha: with two CPUs, two jobs then a third alone left one idle
     rows, nets = sweep.run(ALPHAS, [WN], [PAIR], corners, jobs=len(ALPHAS), out=OUT, progress=lambda s: None)
     return r, corners, rows, nets
