@@ -31,6 +31,8 @@ venv: $(VENV)/.stamp
 all: venv
 	$(PY) -m zunatally.signoff -j $(JOBS)
 	$(MAKE) --no-print-directory views
+	$(MAKE) --no-print-directory datasheets
+	@echo; echo "Sign-off (reports/signoff.md):"; grep -E '^(\||Abutment|Own RH)' reports/signoff.md
 
 gds: venv
 	$(PY) -m zunatally.build

@@ -19,10 +19,12 @@ Other tasks: `make cell CELL=zt_inv_x1` (one cell), `make views`, `make datashee
 `make extracted`, `make qcrit`, `make sizing`, `make clockdrv`, `make counter-spice`,
 `make pnr`, `make pnr-compare`, `make corners`, `make clean`.
 
-Wall time on 2 cores, fresh clone (`taskset -c 0,1`): `make test` 2135 s (35.6 min;
-pytest 2084 s, of which the views regeneration 595 s) on commit 6aab66b; `make` 1360 s
-(sign-off 144 s, characterisation 879 s with `-j 2`, ngspice CPU 1752 s), measured
-while another run shared the machine.
+Wall time on a fresh clone (`CI=true bash .ci/run`, commit c78f751): `make test` 35 min
+53 s on 2 cores (`taskset -c 6,7`, 181 passed; slowest: the views regeneration 550 s,
+the transistor-level counter 313 s, the equivalence bench 205 s, the sizing sweep 195 s),
+15 min 27 s on 6 cores. `make` on 2 cores: 12 min 57 s (sign-off of 22 cells and the
+abutment array, characterisation 594 s). Both measured while other runs kept the
+remaining cores busy.
 
 Needs on the machine: `python3.11`, the kit under `$PDK_ROOT/ihp-sg13g2`, and the
 kit Python `$PYTHON_EXE` (with klayout) for the kit's `run_drc.py` / `run_lvs.py`.
@@ -172,8 +174,12 @@ names by matching the extracted devices to the hand-written schematic, capacitor
 summed per pair of nets and sorted); a fresh clone then regenerates the committed
 Liberty byte for byte. `make test` regenerates every view and compares it byte for byte
 with the committed one (`tests/test_views.py`). Characterising the library (22 cells,
-typ and slow, 120 ngspice sessions) took 452 s wall with `-j 2` on 2 cores
-(`taskset -c 0,1 make` on a fresh clone, ngspice CPU 901 s).
+typ and slow, 120 ngspice sessions, the extraction of every cell included) took 594 s
+wall with `-j 2` on 2 cores (`taskset -c 2,3 make` on a fresh clone, ngspice CPU 1018 s,
+the other cores busy). Internal energy: half the load charge that moved in each window is
+subtracted from the mean supply charge (`zunatally/char/power.py`); the rise and fall
+energies of an arc, one full output cycle, may not sum below zero (`zunatally/views/energycheck.py`,
+checked on the committed Liberty by `make test`).
 
 ## More corners (next release)
 
