@@ -49,14 +49,14 @@ def path_for(cell, source, gds=None):
 
 
 def prepare(cells, source, jobs):
-    """Extract the cells' layouts `jobs` at a time (cached; the generator runs one cell
-    after the other) so that load() finds them."""
+    """{cell: netlist path}; extracted layouts `jobs` at a time (cached; the generator
+    runs one cell after the other)."""
     if source != "extracted":
-        return
+        return {c: path_for(c, source) for c in cells}
     from ..equiv.run import cell_gds
     gds = {c: cell_gds(c) for c in cells}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        list(pool.map(lambda c: path_for(c, source, gds[c]), cells))
+        return dict(zip(cells, pool.map(lambda c: path_for(c, source, gds[c]), cells)))
 
 
 def _join_continuations(text):
@@ -97,8 +97,9 @@ def subckt(text, cell, origin):
     return ports, body
 
 
-def load(cell, source="schematic"):
-    p = path_for(cell, source)
+def load(cell, source="schematic", path=None):
+    """The cell's Netlist from `source`; path: the file prepare() gave for it."""
+    p = path or path_for(cell, source)
     if not p.is_file():
         raise NetlistError(f"{p}: netlist of {cell} not found")
     if source == "extracted":

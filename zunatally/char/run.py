@@ -123,7 +123,6 @@ def context(cells, corners, source=None, out=OUT, netlist_of=None, specs=None, j
     s = config.settings()
     source = source or s["netlist"]
     specs = specs or {c: library.get(c) for c in cells}
-    load = netlist_of or (lambda c: netlist.load(c, source))
     ctx = {"settings": s, "source": source, "out": Path(out), "code": _code_hash(),
            "th": config.thresholds(), "specs": specs,
            "plans": {c: _plan.plan(specs[c]) for c in cells},
@@ -131,8 +130,10 @@ def context(cells, corners, source=None, out=OUT, netlist_of=None, specs=None, j
            "cindex": config.constraint_index(s["constraint_points"]),
            "shapes": {}}
     if netlist_of is None:
-        netlist.prepare(cells, source, jobs)
-    ctx["netlists"] = {c: load(c) for c in cells}
+        paths = netlist.prepare(cells, source, jobs)
+        ctx["netlists"] = {c: netlist.load(c, source, paths[c]) for c in cells}
+    else:
+        ctx["netlists"] = {c: netlist_of(c) for c in cells}
     drv = library.get(s["driver_cell"])
     ins = [p for p, d in drv.ports.items() if d == "input"]
     outs = [p for p, d in drv.ports.items() if d == "output"]
