@@ -82,7 +82,7 @@ def _block(m, pt, slew, load, data_slew, max_load, shapes, corner, th, stretch, 
     ] + power.meas_lines(0, w1, w2, ["q"])
     lines.append(ngspice.echo("A", pt, {n: n for n in MEAS}))
     lines.append(ngspice.echo("P", pt, {n: f"{n}_0" for n in power.RESULTS}))
-    return lines + ["destroy all"], (w1[1] - w1[0], w2[1] - w2[0])
+    return lines + ["destroy all"]
 
 
 def _deck(nl, m, corner, blocks):
@@ -106,12 +106,10 @@ def measure(nl, m, corner, th, shapes, slews, loads, workdir, settle_limit, max_
     got = {}
     stretch = 1.0
     for attempt in range(3):
-        blocks, wins = [], {}
+        blocks = []
         for (i, j) in todo:
-            b, w = _block(m, (i, j), slews[i] * 1e-9, loads[j] * 1e-12, slews[0] * 1e-9, loads[-1] * 1e-12,
-                          shapes, corner, th, stretch, max_step, settle)
-            blocks += b
-            wins[(i, j)] = w
+            blocks += _block(m, (i, j), slews[i] * 1e-9, loads[j] * 1e-12, slews[0] * 1e-9, loads[-1] * 1e-12,
+                             shapes, corner, th, stretch, max_step, settle)
         recs = ngspice.run(_deck(nl, m, corner, blocks), workdir, f"clocked{attempt}.sp")
         a_vals, p_vals = {}, {}
         for r in recs:
@@ -125,7 +123,6 @@ def measure(nl, m, corner, th, shapes, slews, loads, workdir, settle_limit, max_
                     or abs(v["v1"] - corner.vdd) > settle_limit * corner.vdd or abs(v["v2"]) > settle_limit * corner.vdd:
                 bad.add(pt)
                 continue
-            w1, w2 = wins[pt]
             load = loads[pt[1]] * 1e-12
             got[pt] = {"d1": v["d1"] * 1e9, "s1": v["s1"] * th["derate"] * 1e9,
                        "d2": v["d2"] * 1e9, "s2": v["s2"] * th["derate"] * 1e9,

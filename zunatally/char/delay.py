@@ -80,7 +80,7 @@ def _point_block(arcs, pt, slew, load, max_load, shapes, corner, th, stretch, ma
     for g, (_, _, ks) in enumerate(groups(arcs)):
         lines += power.meas_lines(g, w1, w2, [f"o{k}" for k in ks])
         res.append(ngspice.echo("P", (pt[0], pt[1], g), {n: f"{n}_{g}" for n in power.RESULTS}))
-    return lines + res + ["destroy all"], (w1[1] - w1[0], w2[1] - w2[0])
+    return lines + res + ["destroy all"]
 
 
 def instances(nl, arcs):
@@ -115,12 +115,10 @@ def measure(nl, arcs, corner, th, shapes, slews, loads, workdir, settle_limit, m
     got = {}
     stretch = 1.0
     for attempt in range(3):
-        blocks, wins = [], {}
+        blocks = []
         for (i, j) in todo:
-            b, w = _point_block(arcs, (i, j), slews[i] * 1e-9, loads[j] * 1e-12, loads[-1] * 1e-12,
-                                shapes, corner, th, stretch, max_step)
-            blocks += b
-            wins[(i, j)] = w
+            blocks += _point_block(arcs, (i, j), slews[i] * 1e-9, loads[j] * 1e-12, loads[-1] * 1e-12,
+                                   shapes, corner, th, stretch, max_step)
         recs = ngspice.run(_deck(nl, arcs, corner, blocks), workdir, f"timing{attempt}.sp")
         bad = set()
         seen = set()
