@@ -6,7 +6,9 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 
-PYTHON311 ?= python3.11
+# Interpreters are found on PATH by version (tools/find-python), never by a path:
+# the project venv on 3.11, klayout-pex's on >= 3.12 (Debian's python3 on this machine kind).
+PYTHON311 ?= $(shell tools/find-python 3.11 3.11)
 VENV := build/venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
@@ -22,6 +24,7 @@ help:
 	@echo "make clean      remove build/"
 
 $(VENV)/.stamp: requirements.txt
+	@test -n "$(PYTHON311)" || { echo "make: no Python 3.11 with venv on PATH (tools/find-python 3.11 3.11)" >&2; exit 1; }
 	@test -x $(PY) || $(PYTHON311) -m venv $(VENV)
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
@@ -49,12 +52,13 @@ clean:
 
 # ---- parasitic extraction and post-extraction equivalence (zunatally/pex, zunatally/equiv)
 # klayout-pex needs Python >= 3.12: its own venv, pinned in requirements-pex.txt.
-PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) python3.12)
+PYTHON312 ?= $(shell tools/find-python 3.12)
 KPEX_VENV := build/kpex-venv
 
 .PHONY: pex-venv extracted
 
 $(KPEX_VENV)/.stamp: requirements-pex.txt
+	@test -n "$(PYTHON312)" || { echo "make: no Python >= 3.12 with venv on PATH (tools/find-python 3.12)" >&2; exit 1; }
 	@test -x $(KPEX_VENV)/bin/python || $(PYTHON312) -m venv $(KPEX_VENV)
 	$(KPEX_VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements-pex.txt
 	@touch $@

@@ -127,7 +127,7 @@ def test_route_violation_count_can_fail(tmp_path):
 
 def test_pin_access_message_is_caught(tmp_path):
     run = _fake_run(tmp_path)
-    shutil.copy(CASES / "pnr_pin_access.log", run.logs / "5_1_grt.log")
+    shutil.copy(CASES / "pnr_pin_access_grt.txt", run.logs / "5_1_grt.log")
     msgs = run.router_messages()
     assert len(msgs) == 1 and "DRT-0073" in msgs[0]
 

@@ -36,7 +36,7 @@ def test_missing_key_named(tmp_path, key):
 
 
 @pytest.mark.parametrize("key,val", [("template.row_height", -5.04), ("template.nmos_active", [1.4, 0.4]),
-                                     ("library.nmos", "sky130_fd_pr__nfet_01v8"),
+                                     ("library.nmos", "nodevice_nmos"),
                                      ("template.nwell_edge_y", 9.0)])
 def test_bad_value_named(tmp_path, key, val):
     a, b = key.split(".")
@@ -44,6 +44,26 @@ def test_bad_value_named(tmp_path, key, val):
     with pytest.raises(rules.RuleError) as e:
         rules.load(p)
     assert key in str(e.value)
+
+
+def test_made_up_kit_refused(tmp_path):
+    """Only the kit under $PDK_ROOT is used: a kit name that is not it (the made-up
+    `nokit`) stops the load with one line naming the file, the key and the value."""
+    p = write(tmp_path, lambda d: d["library"].__setitem__("kit", "nokit"))
+    with pytest.raises(rules.RuleError) as e:
+        rules.load(p)
+    msg = str(e.value)
+    assert str(p) in msg and "library.kit" in msg and "nokit" in msg and "\n" not in msg
+
+
+@pytest.mark.parametrize("key", ["library.nmos", "library.pmos"])
+def test_made_up_device_refused(tmp_path, key):
+    a, b = key.split(".")
+    p = write(tmp_path, lambda d: d[a].__setitem__(b, "nodevice_mos"))
+    with pytest.raises(rules.RuleError) as e:
+        rules.load(p)
+    msg = str(e.value)
+    assert str(p) in msg and key in msg and "nodevice_mos" in msg and "\n" not in msg
 
 
 def test_bad_yaml_case():
