@@ -44,8 +44,10 @@ cell: venv
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=<name>"; exit 2; }
 	$(PY) -m zunatally.signoff -j $(JOBS) $(CELL)
 
+# the list of what is not met ends every test log (CI's too), pass or fail
 test: venv
-	$(PY) -m pytest -q --durations=20 tests
+	@rc=0; $(PY) -m pytest -q --durations=20 tests || rc=$$?; \
+	echo; echo "==== UNMET.md: what is not met yet ===="; cat UNMET.md; exit $$rc
 
 clean:
 	rm -rf build

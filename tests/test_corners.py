@@ -54,7 +54,7 @@ def test_report_check_fails_on_a_missing_row(cut):
 
 def test_sta_read_check_fails_on_a_broken_liberty(tmp_path):
     lib = rules.ROOT / "lib" / "lib" / "zuna_tally_typ_1p20V_25C.lib"
-    corners.OUT.mkdir(parents=True, exist_ok=True)
+    corners.out_dir().mkdir(parents=True, exist_ok=True)
     assert corners.sta_cells(lib) == len(library.names())
     bad = tmp_path / "broken.lib"
     bad.write_text(lib.read_text().replace("cell (zt_inv_x1)", "cell (zt_inv_x1", 1))

@@ -32,8 +32,8 @@ def test_count_sees_a_missing_stage(tmp_path):
     assert count.main([str(f), "8"]) == 1
 
 
-def test_icarus_counts_random_hits():
-    r = sim.run(8, 6000, seed=1, net=NET8)
+def test_icarus_counts_random_hits(tmp_path):
+    r = sim.run(8, 6000, seed=1, net=NET8, out=tmp_path)
     assert r["hits"] > 1000 and r["resets"] >= 2
     assert r["errors"] == 0, r["log"][-500:]
 
@@ -45,7 +45,7 @@ def test_icarus_catches_a_swapped_carry_input(tmp_path):
     bad = text.replace(m.group(0), f"zt_aoi21_n {m.group(1)} (.A1({m.group(4)}), .A2({m.group(3)}), .B({m.group(2)})")
     f = tmp_path / "swap.v"
     f.write_text(bad)
-    r = sim.run(8, 3000, seed=3, net=f)
+    r = sim.run(8, 3000, seed=3, net=f, out=tmp_path / "run")
     assert r["errors"] > 0
 
 
@@ -58,9 +58,9 @@ def _swap_last_aoi21(text):
 def test_icarus_16_bit_counter_wraps(tmp_path):
     """The generated 16-bit counter (next release) counts through 2^16 without a reset;
     the same netlist with A1 and B of its deepest AOI21 swapped does not."""
-    r = sim.run(16, 180000, seed=2, reset_every=0)
+    r = sim.run(16, 180000, seed=2, reset_every=0, out=tmp_path / "intact")
     assert r["resets"] == 1 and r["hits"] > 2 ** 16
     assert r["errors"] == 0, r["log"][-500:]
     f = tmp_path / "c16_swap.v"
     f.write_text(_swap_last_aoi21(netlist.counter(16)))
-    assert sim.run(16, 180000, seed=2, net=f, reset_every=0)["errors"] > 0
+    assert sim.run(16, 180000, seed=2, net=f, reset_every=0, out=tmp_path / "swapped")["errors"] > 0

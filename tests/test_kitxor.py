@@ -6,18 +6,16 @@ import klayout.db as kdb
 from zunatally import build, kit, rules
 from zunatally.checks import kitxor
 
-OUT = rules.ROOT / "build" / "test_kitxor"
 
-
-def test_no_library_cell_equals_a_kit_cell():
-    g = OUT / "gds"
+def test_no_library_cell_equals_a_kit_cell(tmp_path):
+    g = tmp_path / "gds"
     assert build.main(["--out", str(g)]) == 0
     rows, nkit = kitxor.run(g / "zuna_tally.gds")
     assert nkit > 50
     assert all(r["ok"] and r["area"] > 0 for r in rows), [r["cell"] for r in rows if not r["ok"]]
 
 
-def test_xor_fails_on_kit_copies():
+def test_xor_fails_on_kit_copies(tmp_path):
     """sg13g2_inv_1 copied as zt_inv_x1 (R0) and sg13g2_nand2_1 copied mirrored
     (FN, prBoundary re-aligned) as zt_fake_nand2: both must be found equal."""
     src = kdb.Layout()
@@ -30,8 +28,7 @@ def test_xor_fails_on_kit_copies():
         if mirror:
             w = src.cell(kname).bbox_per_layer(src.find_layer(189, 4)).width()
             c.transform(kdb.Trans(2, True, w, 0))
-    g = OUT / "kit_copies.gds"
-    g.parent.mkdir(parents=True, exist_ok=True)
+    g = tmp_path / "kit_copies.gds"
     ly.write(str(g))
     rows, _ = kitxor.run(g)
     got = {r["cell"]: r for r in rows}

@@ -13,57 +13,62 @@ from zunatally.checks import array, drc, rhdeck
 
 ROOT = rules.ROOT
 R = rules.load()
-OUT = ROOT / "build" / "test_rhdeck"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import sdpair_cell  # noqa: E402
 
 
 @pytest.fixture(scope="module")
-def gds():
-    g = OUT / "gds"
+def work(tmp_path_factory):
+    """This module's own folder (pytest's tmp dir, one per session)."""
+    return tmp_path_factory.mktemp("rhdeck")
+
+
+@pytest.fixture(scope="module")
+def gds(work):
+    g = work / "gds"
     assert build.main(["--out", str(g)]) == 0
     return g
 
 
 @pytest.mark.parametrize("cell", library.names())
-def test_cell_passes(gds, cell):
-    res = rhdeck.run(gds / f"{cell}.gds", cell, OUT / "rh" / cell)
+def test_cell_passes(work, gds, cell):
+    res = rhdeck.run(gds / f"{cell}.gds", cell, work / "rh" / cell)
     assert res["ok"], "\n".join(res["violations"])
 
 
-def test_array_passes(gds):
-    arr = OUT / "array.gds"
+def test_array_passes(work, gds):
+    arr = work / "array.gds"
     array.build(gds / "zuna_tally.gds", arr, library.names(), R["template.row_height"])
     ly = kdb.Layout()
     ly.read(str(arr))
     deck = rhdeck.Deck(ly, ly.cell(array.TOP), R)
     n = len(library.names())
     assert len(deck.windows()) == 2 * n * n       # every instance is checked as a window
-    res = rhdeck.run(arr, array.TOP, OUT / "rh" / array.TOP, pairs=())
+    res = rhdeck.run(arr, array.TOP, work / "rh" / array.TOP, pairs=())
     assert res["ok"], "\n".join(res["violations"])
 
 
-def test_sensitive_pair_case_passes_and_maps_nets():
+def test_sensitive_pair_case_passes_and_maps_nets(work):
     b, ly, kc = sdpair_cell.build()
-    g = OUT / "sdpair.gds"
+    g = work / "sdpair.gds"
     g.parent.mkdir(parents=True, exist_ok=True)
     build.write_if_changed(ly, g)
     drains = rhdeck.drains_by_net(ly, kc, sdpair_cell.CDL)
     assert not drains["X"].is_empty() and not drains["Z"].is_empty()
     assert rhdeck.check(g, sdpair_cell.NAME, sdpair_cell.PAIRS, sdpair_cell.CDL) == []
     # a schematic that does not match: the pair cannot be mapped, which is a violation
-    bad = OUT / "sdpair_bad.cdl"
+    bad = work / "sdpair_bad.cdl"
     bad.write_text(sdpair_cell.CDL.read_text().replace("MN1 Z B VSS", "MN1 Z A VSS"))
     v = rhdeck.check(g, sdpair_cell.NAME, sdpair_cell.PAIRS, bad)
     assert [x.rule for x in v] == ["RH.SD"] and "cannot map" in v[0].msg
 
 
-def _damaged(gds, cell, edit):
+def _damaged(work, gds, cell, edit):
     ly = kdb.Layout()
     ly.read(str(gds / f"{cell}.gds"))
     kc = ly.cell(cell)
     edit(ly, kc)
-    out = OUT / "mut" / f"{cell}_{edit.__name__}.gds"
+    out = work / "mut" / f"{cell}_{edit.__name__}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return {v.rule for v in rhdeck.check(out, cell, pairs=())}
@@ -107,8 +112,8 @@ def nsd_drawn(ly, kc):
     (psd_edge_moved, "RH.EDGE.pSD"),
     (nsd_drawn, "RH.EDGE.nSD"),
 ], ids=lambda x: getattr(x, "__name__", x))
-def test_rule_fails_on_damage(gds, edit, rule):
-    assert rule in _damaged(gds, "zt_inv_x1", edit)
+def test_rule_fails_on_damage(work, gds, edit, rule):
+    assert rule in _damaged(work, gds, "zt_inv_x1", edit)
 
 
 def test_drain_to_ring_rule_can_fail(gds):
@@ -120,10 +125,10 @@ def test_drain_to_ring_rule_can_fail(gds):
     assert {v.rule for v in rhdeck.check(gds / "zt_inv_x4.gds", "zt_inv_x4", pairs=(), r=r)} == {"RH.DR"}
 
 
-def test_cli_writes_lyrdb_and_summary(gds):
-    out = OUT / "cli"
-    _damaged(gds, "zt_inv_x1", nsd_drawn)
-    p = subprocess.run([sys.executable, "-m", "zunatally.checks.rhdeck", str(OUT / "mut" / "zt_inv_x1_nsd_drawn.gds"),
+def test_cli_writes_lyrdb_and_summary(work, gds):
+    out = work / "cli"
+    _damaged(work, gds, "zt_inv_x1", nsd_drawn)
+    p = subprocess.run([sys.executable, "-m", "zunatally.checks.rhdeck", str(work / "mut" / "zt_inv_x1_nsd_drawn.gds"),
                         "zt_inv_x1", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 1
     assert p.stdout.strip().splitlines()[-1].startswith("rhdeck zt_inv_x1: 1 violations RH.EDGE.nSD")

@@ -11,8 +11,6 @@ from zunatally import library, rules
 from zunatally.sizing import analytic, chain, report, sweep, variants
 
 ROOT = Path(__file__).resolve().parent.parent
-# ZT_SIZING_OUT: another build directory (e.g. to time a cold run)
-OUT = Path(os.environ.get("ZT_SIZING_OUT", ROOT / "build" / "sizing"))
 # the pair that builds over the whole range at Wn 0.30 (reports/sizing.md), and
 # three alphas: both ends of that range and one between
 PAIR = ("zt_nand2_n", "zt_nor2_p")
@@ -21,11 +19,17 @@ ALPHAS = [1.0, 2.5, 4.0]
 
 
 @pytest.fixture(scope="module")
-def reduced():
+def work(tmp_path_factory):
+    """The sweep's folder: $ZT_SIZING_OUT when set (e.g. to reuse a warm one), else pytest's tmp dir."""
+    return Path(os.environ["ZT_SIZING_OUT"]) if os.environ.get("ZT_SIZING_OUT") else tmp_path_factory.mktemp("sizing")
+
+
+@pytest.fixture(scope="module")
+def reduced(work):
     r = rules.load()
     corners = sweep.corners_of(r)          # sizing.corners: typ and slow
     # one process per alpha: with two CPUs, two jobs then a third alone left one idle
-    rows, nets = sweep.run(ALPHAS, [WN], [PAIR], corners, jobs=len(ALPHAS), out=OUT, progress=lambda s: None)
+    rows, nets = sweep.run(ALPHAS, [WN], [PAIR], corners, jobs=len(ALPHAS), out=work, progress=lambda s: None)
     return r, corners, rows, nets
 
 
@@ -98,9 +102,9 @@ def test_oversized_variant_is_not_buildable(tmp_path):
     assert not nets and rows[0]["built"] is False and "exceeds region" in rows[0]["reason"]
 
 
-def test_drc_gate_catches_a_damaged_cell(reduced, tmp_path):
+def test_drc_gate_catches_a_damaged_cell(reduced, work, tmp_path):
     # a clean cell and a copy with a Metal1 sliver (M1.a): only the copy fails, one DRC run for both
-    g = next(OUT.glob(f"alpha_{ALPHAS[0]:.2f}/wn{WN:.2f}/gds/{PAIR[0]}.gds"))
+    g = next(work.glob(f"alpha_{ALPHAS[0]:.2f}/wn{WN:.2f}/gds/{PAIR[0]}.gds"))
     bad = tmp_path / "bad.gds"
     ly = kdb.Layout()
     ly.read(str(g))

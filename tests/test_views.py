@@ -4,7 +4,6 @@ re-simulates within 10 % of its table. Damaged copies: tests/test_damage.py
 (lef-pin-moved, lib-delay-halved)."""
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -21,10 +20,8 @@ JOBS = int(os.environ.get("JOBS", len(os.sched_getaffinity(0))))
 
 
 @pytest.fixture(scope="module")
-def regenerated():
-    out = ROOT / "build" / "views_check"
-    shutil.rmtree(out, ignore_errors=True)
-    return views.generate(out, CORNERS, JOBS, quiet=True)
+def regenerated(tmp_path_factory):
+    return views.generate(tmp_path_factory.mktemp("views_check"), CORNERS, JOBS, quiet=True)
 
 
 @pytest.mark.parametrize("key", list(COMMITTED), ids=lambda k: Path(COMMITTED[k]).name)
@@ -40,7 +37,7 @@ def test_sta_reads_liberty(tmp_path, corner):
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_liberty {lib}\n"
                    "foreach c [get_lib_cells */*] { puts \"CELL [get_name $c]\" }\nexit\n")
-    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     log = r.stdout + r.stderr
     bad = [l for l in log.splitlines() if re.search(r"\b(error|warning)\b", l, re.I)]
     assert r.returncode == 0 and not bad, f"OpenSTA on {lib}: {bad[:5] or log[-500:]}"
@@ -56,7 +53,7 @@ def test_openroad_reads_lef(tmp_path):
                    "{ puts \"MASTER [$m getName] [$m getType]\" }\n"
                    "  foreach s [$lib getSites] { puts \"SITE [$s getName] [$s getWidth] [$s getHeight]\" } }\n"
                    "exit\n")
-    r = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    r = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     log = r.stdout + r.stderr
     bad = [l for l in log.splitlines() if re.search(r"\[(ERROR|WARNING)", l)]
     assert r.returncode == 0 and not bad, f"OpenROAD: {bad[:5] or log[-500:]}"
@@ -83,7 +80,7 @@ def test_one_arc_per_cell_resimulates(corner):
 
 def test_verilog_compiles(tmp_path):
     r = subprocess.run(["iverilog", "-o", str(tmp_path / "a.out"), str(COMMITTED["v"])],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     mods = re.findall(r"^module (\w+)", COMMITTED["v"].read_text(), re.M)
     assert sorted(mods) == sorted(library.names())

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import library, rules
+from . import library, rules, runs
 from .canvas import Builder, CellError, Template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,7 +51,7 @@ def build_cell(name, tpl=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    ap.add_argument("--out", default=str(runs.shared("gds")))   # shared: atomic, bytes fixed by the checkout
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     try:

@@ -18,7 +18,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import library, rules
+from . import library, rules, runs
 from .char import config as char_config
 from .clockdrv import bench as cd_bench, config as cd_config, netlists as cd_netlists, run as cd_run
 from .equiv import run as equiv_run
@@ -26,9 +26,13 @@ from .views import __main__ as views
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "reports" / "corners.md"
-OUT = ROOT / "build" / "corners"
 SIGNOFF_KEYS = ("equiv.corners", "characterisation.corners", "clockdrv.corners", "counter_spice.corners",
                 "radiation.qcrit_corners", "sizing.corners")
+
+
+def out_dir():
+    """The run folder (build/corners unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("corners")
 
 
 def signoff(r):
@@ -49,8 +53,8 @@ def select(r, names=None):
 
 def _clock_driver(corners, jobs, say):
     cfg = cd_config.load(rules.load())
-    cd_bench.OUT.mkdir(parents=True, exist_ok=True)
-    cd_netlists.load(cd_run.block_cells(cfg), cfg.netlist, cd_bench.OUT, cfg.pex_mode)
+    cd_bench.out_dir().mkdir(parents=True, exist_ok=True)
+    cd_netlists.load(cd_run.block_cells(cfg), cfg.netlist, cd_bench.out_dir(), cfg.pex_mode)
     out = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:      # one ngspice session per corner
         futs = {c: ex.submit(cd_run.staggered, cfg, c, source=cfg.netlist) for c in corners}
@@ -65,9 +69,9 @@ def _clock_driver(corners, jobs, say):
 
 def sta_cells(lib):
     """Number of cells OpenSTA reads from a Liberty file; -1 when it reports an error or warning."""
-    tcl = OUT / "read_liberty.tcl"
+    tcl = out_dir() / "read_liberty.tcl"
     tcl.write_text(f"read_liberty {lib}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     log = p.stdout + p.stderr
     m = re.search(r"^CELLS (\d+)$", log, re.M)
     if p.returncode or not m or re.search(r"\b(error|warning)\b", log, re.I):
@@ -94,7 +98,7 @@ def render(r, corners, equiv, clock, libs, read, wall):
         lines.append(f"| {c} | {t[c]['model']} | {t[c]['vdd']:.2f} | {t[c]['temp']} | "
                      f"{sum(x.ok for x in rows)} of {len(rows)} | {100 * min(sw):.1f} | "
                      f"{'PASS' if ok else 'FAIL'} | {'-' if m is None else f'{m * 1e12:.0f}'} | "
-                     f"`{libs[c].relative_to(ROOT)}` | {read[c]} |")
+                     f"`{libs[c].relative_to(ROOT) if libs[c].is_relative_to(ROOT) else libs[c]}` | {read[c]} |")
     lines += ["", "Equivalence per cell:", "",
               "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     by = {(x.cell, x.corner): x for x in equiv}
@@ -125,7 +129,7 @@ def main(argv=None):
     say(f"corners: {', '.join(corners)}")
     equiv, _, _ = equiv_run.run_all(corners=",".join(corners), jobs=a.j, progress=say)
     clock = _clock_driver(corners, a.j, say)
-    paths = views.generate(OUT, char_config.corners(r, corners), a.j)
+    paths = views.generate(out_dir(), char_config.corners(r, corners), a.j)
     libs = {c: paths[c] for c in corners}
     read = {c: sta_cells(libs[c]) for c in corners}
     text = render(r, corners, equiv, clock, libs, read, time.time() - t0)

@@ -15,11 +15,15 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import build, rules
+from . import build, rules, runs
 from .checks import array, drc, lvs, rhdeck
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "damage"
+
+
+def out_dir():
+    """Where the damaged copies go (build/damage unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("damage")
 
 
 @dataclass
@@ -388,7 +392,7 @@ DAMAGES += [
 ]
 
 def run(d: Damage):
-    w = OUT / d.name
+    w = out_dir() / d.name
     w.mkdir(parents=True, exist_ok=True)
     paths = d.make(w)
     ok, detail = d.caught(paths, w)
@@ -402,7 +406,7 @@ def run_all(damages, jobs=None, progress=None):
     jobs = jobs or len(os.sched_getaffinity(0))
     made, out = {}, {}
     for d in damages:
-        w = OUT / d.name
+        w = out_dir() / d.name
         w.mkdir(parents=True, exist_ok=True)
         try:
             made[d.name] = (d.make(w), w)

@@ -11,18 +11,18 @@ import hashlib
 import json
 import os
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import klayout.db as kdb
 
-from . import build, kit, kitcells, library, rules
+from . import build, kit, kitcells, library, rules, runs
 from .checks import array, drc, lvs, pins, rhdeck
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
-CACHE = BUILD / "cache"
+CACHE = runs.shared("cache")         # shared by every run: keyed by content, written atomically
 
 
 def sha(*paths, extra=""):
@@ -41,7 +41,10 @@ def cached(key_name, key, fn):
             d["result"]["cached"] = True
             return d["result"]
     r = fn()
-    f.write_text(json.dumps({"key": key, "result": r}))
+    fd, tmp = tempfile.mkstemp(prefix=f.stem + ".", suffix=".tmp", dir=CACHE)    # private to this writer
+    with os.fdopen(fd, "w") as t:
+        t.write(json.dumps({"key": key, "result": r}))
+    os.replace(tmp, f)
     r["cached"] = False
     return r
 
@@ -103,7 +106,8 @@ def main(argv=None):
     rc = build.main(names if a.cells else [])
     if rc:
         return rc
-    gdsdir = BUILD / "gds"
+    gdsdir = runs.shared("gds")
+    work = runs.folder()         # run folders: drc/, lvs/, array/
     tasks = []
     # kit DRC of every cell on its own: one run on a sheet of the cells set apart
     # (the deck's start-up is most of a small cell's time), verdicts per cell
@@ -114,7 +118,7 @@ def main(argv=None):
     def sheet_drc():
         if not sheet:
             sheet.update(cached("drc-sheet" + ("" if not a.cells else "-" + "-".join(names)), sheet_key,
-                                lambda: {"cells": drc.run_sheet(list(zip(names, sheet_gds)), BUILD / "drc" / "sheet")}))
+                                lambda: {"cells": drc.run_sheet(list(zip(names, sheet_gds)), work / "drc" / "sheet")}))
         return sheet
 
     tasks.append(("all cells", "DRC", sheet_drc))
@@ -123,17 +127,17 @@ def main(argv=None):
         if has_devices(schematic(n)):
             tasks.append((n, "LVS", lambda n=n, g=g: cached(
                 f"lvs-{n}", sha(g, schematic(n), Path(lvs.__file__), extra="lvs"),
-                lambda: lvs.run(g, schematic(n), BUILD / "lvs" / n, n))))
+                lambda: lvs.run(g, schematic(n), work / "lvs" / n, n))))
         else:
             tasks.append((n, "FILL", lambda n=n, g=g: fill_check(g, n, r)))
         tasks.append((n, "PINS", lambda n=n, g=g: pin_result(g, n, r)))
         tasks.append((n, "RH", lambda n=n, g=g: rhdeck.run(g, n, r=r)))
     if not a.cells:
         # the array's DRC is the longest task: first, so the others fill the other CPUs
-        arr = BUILD / "array" / "zt_abut_array.gds"
+        arr = work / "array" / "zt_abut_array.gds"
         array.build(gdsdir / "zuna_tally.gds", arr, names, r["template.row_height"])
         tasks.insert(0, (array.TOP, "DRC", lambda: cached(
-            "drc-array", sha(arr, Path(drc.__file__), extra="drc"), lambda: drc.run(arr, BUILD / "drc" / array.TOP, array.TOP))))
+            "drc-array", sha(arr, Path(drc.__file__), extra="drc"), lambda: drc.run(arr, work / "drc" / array.TOP, array.TOP))))
         tasks.append((array.TOP, "RH", lambda: rhdeck.run(arr, array.TOP, pairs=(), r=r)))
     results = {}
     t0 = time.time()
@@ -174,7 +178,7 @@ def report(names, results, r, write=True):
     for n in names:
         spec = library.get(n)
         ly = kdb.Layout()
-        ly.read(str(BUILD / "gds" / f"{n}.gds"))
+        ly.read(str(runs.shared("gds", f"{n}.gds")))
         w = ly.cell(n).dbbox_per_layer(ly.layer(189, 0)).width()
         area = w * h
         keq = spec.kit_equiv

@@ -1,17 +1,13 @@
-"""Run one ngspice session on a deck made from a template in decks/ and
-collect its `RES` lines. Each session runs in its own directory with the
-kit's .spiceinit beside the deck (PDK=ihp-sg13g2)."""
+"""The characteriser's decks (templates in decks/) and their `RES` records. The
+sessions themselves run through the project's one ngspice runner
+(zunatally/ngspice.py: run folder, .spiceinit with one thread, log, errors)."""
 import string
-import subprocess
 from pathlib import Path
 
-from .. import kit
+from .. import ngspice as _runner
+from ..ngspice import NgspiceError as SimError  # noqa: F401  (the characteriser's error type)
 
 DECKS = Path(__file__).resolve().parent / "decks"
-
-
-class SimError(Exception):
-    pass
 
 
 def render(template, **values):
@@ -22,91 +18,29 @@ def render(template, **values):
         raise SimError(f"{DECKS / template}: no value for ${e.args[0]}")
 
 
-def _spiceinit(workdir):
-    """The kit's .spiceinit, plus one OpenMP thread per session: parallelism is
-    over sessions, and ngspice's default two threads spin against each other
-    (and against every other session) on a busy machine, 5-20x slower."""
-    init = (kit.pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
-    (Path(workdir) / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
+def _stricter(res):
+    """The characteriser also refuses any other 'error' line, but for failed measurements
+    (reported by the measurement modules) and missing vectors."""
+    return [l for l in res.text.splitlines()
+            if "error" in l.lower() and "measure" not in l.lower() and "vector" not in l.lower()
+            and "no such" not in l.lower()]
 
 
-def _env():
-    env = kit.env()
-    env["OMP_NUM_THREADS"] = "1"
-    env["OMP_WAIT_POLICY"] = "PASSIVE"
-    return env
-
-
-def run(deck, workdir, name="deck.sp", timeout=1800):
+def run(deck, workdir, name="deck.sp"):
     """-> list of RES records (each a list of strings after 'RES')."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    _spiceinit(workdir)
-    (workdir / name).write_text(deck)
-    p = subprocess.run(["ngspice", "-b", name], cwd=workdir, env=_env(), capture_output=True,
-                       text=True, timeout=timeout)
-    log = p.stdout + p.stderr
-    (workdir / (name + ".log")).write_text(log)
-    fatal = [l for l in log.splitlines() if "fatal" in l.lower() or l.startswith("Error on line")
-             or "could not find" in l.lower() or "unknown subckt" in l.lower()
-             or ("error" in l.lower() and "measure" not in l.lower() and "vector" not in l.lower()
-                 and "no such" not in l.lower())]
-    if p.returncode != 0 or fatal:
-        raise SimError(f"{workdir / name}: ngspice failed (rc {p.returncode}): "
-                       f"{(fatal or log.splitlines()[-3:])[0][:200]}")
-    return [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("RES ")]
+    res = _runner.run(workdir, name, deck)
+    bad = res.failure()
+    if bad:
+        raise SimError(bad)
+    extra = _stricter(res)
+    if extra:
+        raise SimError(f"{res.deck}: ngspice failed (exit {res.returncode}): {extra[0][:200]} (log {res.log})")
+    return res.records()
 
 
-class Session:
-    """An interactive ngspice session (pipe mode) on one deck: the caller sends
-    control commands and reads back the RES records, so a search (bisection)
-    can decide its next step in Python and still stay in one session."""
-
-    MARK = "__ZT_DONE__"
-
-    def __init__(self, deck, workdir, name="session.sp"):
-        workdir = Path(workdir)
-        workdir.mkdir(parents=True, exist_ok=True)
-        _spiceinit(workdir)
-        (workdir / name).write_text(deck)
-        self.log = open(workdir / (name + ".log"), "w")
-        self.path = workdir / name
-        self.p = subprocess.Popen(["ngspice", "-p", name], cwd=workdir, env=_env(), stdin=subprocess.PIPE,
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-
-    def __call__(self, lines):
-        """Send control lines; -> list of RES records (token lists)."""
-        self.p.stdin.write("\n".join(lines) + f"\necho {self.MARK}\n")
-        self.p.stdin.flush()
-        out = []
-        while True:
-            line = self.p.stdout.readline()
-            if not line:
-                raise SimError(f"{self.path}: ngspice ended unexpectedly")
-            self.log.write(line)
-            s = line.strip()
-            if s == self.MARK:
-                break
-            if "circuit not parsed" in s or "bail out" in s or "could not find" in s.lower():
-                raise SimError(f"{self.path}: {s}")
-            if s.startswith("RES "):
-                out.append(s.split()[1:])
-        return out
-
-    def close(self):
-        try:
-            self.p.stdin.write("quit\n")
-            self.p.stdin.flush()
-            self.p.wait(timeout=30)
-        except (BrokenPipeError, subprocess.TimeoutExpired):
-            self.p.kill()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *a):
-        self.close()
+def Session(deck, workdir, name="session.sp"):
+    """An interactive session on one deck (pipe mode), see zunatally.ngspice.Session."""
+    return _runner.Session(workdir, name, deck)
 
 
 def echo(tag, keys, values):

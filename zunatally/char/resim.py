@@ -14,7 +14,7 @@ import math
 import sys
 from pathlib import Path
 
-from .. import library
+from .. import library, runs
 from . import clocked, config, kitlib, ngspice, plan as _plan, waveform
 from .netlist import instance, load as load_netlist
 
@@ -91,8 +91,10 @@ def simulate_clocked(cell, m, corner, slew, load, workdir, shapes, th, source, s
     return res["d1"][0][0], res["d2"][0][0]
 
 
-def check(lib_path, corner, tol, cells=None, workdir=ROOT / "build" / "resim", source=None):
-    """-> rows (cell, arc, quantity, table ns, simulated ns, diff, ok)."""
+def check(lib_path, corner, tol, cells=None, workdir=None, source=None):
+    """-> rows (cell, arc, quantity, table ns, simulated ns, diff, ok). workdir: default the
+    run folder resim/ (build/resim unless ZT_RUN_ROOT, zunatally.runs)."""
+    workdir = Path(workdir or runs.folder("resim"))
     s = config.settings()
     source = source or s["netlist"]
     th = config.thresholds()

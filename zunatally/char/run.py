@@ -15,12 +15,16 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import library
+from .. import library, runs
 from . import (capacitance, clocked, config, delay, leakage, logic, netlist, ngspice, plan as _plan, setup_hold,
                waveform)
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "build" / "char"
+
+
+def out_dir():
+    """The run folder (build/char unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("char")
 HERE = Path(__file__).resolve().parent
 
 
@@ -117,13 +121,13 @@ class Job:
         return res, False
 
 
-def context(cells, corners, source=None, out=OUT, netlist_of=None, specs=None, jobs=1):
+def context(cells, corners, source=None, out=None, netlist_of=None, specs=None, jobs=1):
     """Everything the jobs share. netlist_of/specs let the kit validation use kit cells.
     Extracted netlists are made `jobs` at a time first."""
     s = config.settings()
     source = source or s["netlist"]
     specs = specs or {c: library.get(c) for c in cells}
-    ctx = {"settings": s, "source": source, "out": Path(out), "code": _code_hash(),
+    ctx = {"settings": s, "source": source, "out": Path(out or out_dir()), "code": _code_hash(),
            "th": config.thresholds(), "specs": specs,
            "plans": {c: _plan.plan(specs[c]) for c in cells},
            "index": {c: config.index(specs[c].kit_equiv) for c in cells},
@@ -143,7 +147,7 @@ def context(cells, corners, source=None, out=OUT, netlist_of=None, specs=None, j
     return ctx
 
 
-def characterise(cells, corners, jobs=2, source=None, out=OUT, quiet=False, netlist_of=None, specs=None,
+def characterise(cells, corners, jobs=2, source=None, out=None, quiet=False, netlist_of=None, specs=None,
                  shapes=None):
     """-> {(cell, corner name): result dict}; prints progress and a table.
     shapes: input waveform shapes to use instead of the driver's (comparison runs)."""

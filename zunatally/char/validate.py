@@ -11,12 +11,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from .. import rules
+from .. import rules, runs
 from ..canvas import CellSpec
 from . import config, kitlib, logic, netlist, run, waveform
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "build" / "char_validation"
 REPORT = ROOT / "reports" / "char_validation.md"
 QUANT = [("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "transition"),
          ("fall_transition", "transition")]
@@ -72,14 +71,19 @@ def compare(res, tol):
     return rows
 
 
+def out_dir():
+    """The run folder (build/char_validation unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("char_validation")
+
+
 def run_validation(jobs=2, quiet=False):
     v = _cfg()
     sp = specs(v["cells"])
     cells = list(sp)
     typ = config.corners(names=["typ"])
     kw = dict(jobs=jobs, source="schematic", quiet=quiet, netlist_of=netlist.kit_cell, specs=sp)
-    res = run.characterise(cells, typ, out=OUT, **kw)
-    lin = run.characterise(cells, typ, out=OUT / "linear", shapes=waveform.linear(config.thresholds()), **kw)
+    res = run.characterise(cells, typ, out=out_dir(), **kw)
+    lin = run.characterise(cells, typ, out=out_dir() / "linear", shapes=waveform.linear(config.thresholds()), **kw)
     tol = {"delay": v["delay_tol"], "transition": v["transition_tol"], "capacitance": v["capacitance_tol"]}
     rows = compare({c: res[(c, "typ")] for c in cells}, tol)
     rows_lin = compare({c: lin[(c, "typ")] for c in cells}, tol)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import kit
+from .. import kit, runs
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
@@ -111,7 +111,7 @@ def table(rows):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--gds", default=str(ROOT / "build" / "gds" / "zuna_tally.gds"))
+    ap.add_argument("--gds", default=str(runs.shared("gds", "zuna_tally.gds")))
     ap.add_argument("--kit-gds", default=None)
     ap.add_argument("--report", action="store_true", help="write reports/kitxor.md")
     ap.add_argument("cells", nargs="*")

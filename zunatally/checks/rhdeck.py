@@ -29,7 +29,8 @@ Per cell with declared CellSpec.sensitive_pairs:
                 mapped to the hand-written schematic by a klayout.db netlist
                 comparison (MOS4 extraction on the layout); no match -> violation.
 
-Writes build/rhdeck/<top>/rhdeck.lyrdb and prints a one-line summary.
+Writes rhdeck/<top>/rhdeck.lyrdb in the run folder (zunatally.runs: build/ unless
+ZT_RUN_ROOT) and prints a one-line summary.
 
 usage: python -m zunatally.checks.rhdeck <gds> <topcell> [--out DIR] [--pairs a:b,c:d] [--cdl FILE]
 """
@@ -41,7 +42,7 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as rdb
 
-from .. import rules as _rules
+from .. import rules as _rules, runs
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 # kit GDS layer map (IHP SG13G2), not rule values
@@ -397,7 +398,7 @@ def write_lyrdb(viol, path, topcell, gds):
 
 def run(gds, topcell, out_dir=None, pairs=None, cdl=None, r=None):
     viol = check(gds, topcell, pairs, cdl, r)
-    out_dir = Path(out_dir or ROOT / "build" / "rhdeck" / topcell)
+    out_dir = Path(out_dir or runs.folder("rhdeck", topcell))
     db = out_dir / "rhdeck.lyrdb"
     write_lyrdb(viol, db, topcell, gds)
     rules_hit = sorted({v.rule for v in viol})

@@ -11,22 +11,25 @@ the register data for cycle c move a quarter period before t_c.
 """
 import shutil
 import string
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
+from .. import ngspice, runs
 from . import driver, netlists, tree
 from .waves import Waves
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
-OUT = ROOT / "build" / "clockdrv"
 REG_CELL = driver.LATCH      # the input register is built from the same latch as the driver's
 
 
 class BenchError(Exception):
     pass
+
+
+def out_dir():
+    """The benches' run folder (build/clockdrv unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("clockdrv")
 
 
 def vectors(n, cycles):
@@ -92,7 +95,7 @@ def run(cfg, corner, timing="staggered", fixed_times=None, early=None, tag=None,
     cc = cfg.corner_table[corner]
     vdd, T, S, n = float(cc["vdd"]), cfg.period, cfg.stages, cfg.n
     source = source or cfg.netlist
-    run_dir = OUT / (tag or f"{corner}_{timing}")
+    run_dir = out_dir() / (tag or f"{corner}_{timing}")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     gates, outputs = tree.build(n)
@@ -152,12 +155,7 @@ def run(cfg, corner, timing="staggered", fixed_times=None, early=None, tag=None,
         ae_pwl=_pwl(ae), data_sources="\n".join(data), register="\n".join(reg), driver_subckt=sub,
         driver_conn=" ".join(dconn), fixed_clocks=fixed, tree="\n".join(tr_lines), loads="\n".join(loads),
         tstop=f"{tstop:.6g}", max_step=f"{cfg.max_step:.3g}", wave=wave.name, vectors=" ".join(vec_names))
-    deck = run_dir / "bench.sp"
-    deck.write_text(text)
-    shutil.copyfile(kit.pdk_root() / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=kit.env(), capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
-    (run_dir / "ngspice.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or not wave.is_file():
-        raise BenchError(f"{deck}: ngspice failed (exit {p.returncode}), see {run_dir / 'ngspice.log'}")
+    p = ngspice.run(run_dir, "bench.sp", text)
+    if p.failure() or not wave.is_file():
+        raise BenchError(p.failure() or p.missing("no waveform written"))
     return Run(corner, timing, cfg, vdd, gates, outputs, vecs, t_cycle, Waves(wave), run_dir, early)

@@ -5,7 +5,7 @@ import os
 import threading
 from pathlib import Path
 
-from .. import build, pex
+from .. import build, pex, runs
 from ..char import netlist as schem
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,9 +20,9 @@ _LOCK = threading.Lock()
 
 
 def _gds(cell):
-    """Fresh GDS of the cell in build/clockdrv/gds (own directory; written under a
+    """Fresh GDS of the cell in the bench's run folder, clockdrv/gds (written under a
     unique name and renamed, so parallel runs never read a half-written file)."""
-    out = ROOT / "build" / "clockdrv" / "gds"
+    out = runs.folder("clockdrv", "gds")
     out.mkdir(parents=True, exist_ok=True)
     _, ly, _ = build.build_cell(cell)
     g = out / f"{cell}.gds"

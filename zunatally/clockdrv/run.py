@@ -26,8 +26,8 @@ NETLIST_DIR = HERE / "netlist"
 def block_files(cfg):
     """(path, text) of the committed block netlists; the SPICE one in schematic port order."""
     cells = {c for _, c, _ in driver.instances(cfg.stages, cfg.chain, None, cfg.ole_slow)}
-    (bench.OUT / "netlist").mkdir(parents=True, exist_ok=True)
-    ports, _ = netlists.load(cells, "schematic", bench.OUT / "netlist")
+    (bench.out_dir() / "netlist").mkdir(parents=True, exist_ok=True)
+    ports, _ = netlists.load(cells, "schematic", bench.out_dir() / "netlist")
     name = driver.name(cfg.stages)
     return [(NETLIST_DIR / f"{name}.v", driver.verilog(cfg.stages, cfg.chain, None, cfg.ole_slow)),
             (NETLIST_DIR / f"{name}.sp", driver.spice(cfg.stages, cfg.chain, ports, None, None, cfg.ole_slow))]
@@ -93,8 +93,8 @@ def main(argv=None):
         print(f"[netlist] {path.relative_to(ROOT)}")
     cells = block_cells(cfg)
     t = time.time()
-    (bench.OUT).mkdir(parents=True, exist_ok=True)
-    netlists.load(cells, source, bench.OUT, cfg.pex_mode)       # extract once, before the parallel runs
+    bench.out_dir().mkdir(parents=True, exist_ok=True)
+    netlists.load(cells, source, bench.out_dir(), cfg.pex_mode)       # extract once, before the parallel runs
     print(f"[netlists] {len(cells)} cells, {source} ({time.time() - t:.0f} s)")
     results, walls = {}, {"netlists": time.time() - t}
     with ThreadPoolExecutor(max_workers=len(corners)) as ex:

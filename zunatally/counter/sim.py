@@ -12,10 +12,9 @@ import sys
 from pathlib import Path
 
 from . import netlist
-from .. import library
+from .. import library, runs
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-OUT = ROOT / "build" / "counter"
 
 
 def stream(cycles, seed, reset_every=1500):
@@ -35,22 +34,24 @@ def stream(cycles, seed, reset_every=1500):
     return words
 
 
-def run(n=8, cycles=6000, seed=1, net=None, reset_every=1500):
-    """Simulate `net` (default: the generated n-bit counter) on stream(cycles, seed, reset_every)."""
-    OUT.mkdir(parents=True, exist_ok=True)
+def run(n=8, cycles=6000, seed=1, net=None, reset_every=1500, out=None):
+    """Simulate `net` (default: the generated n-bit counter) on stream(cycles, seed, reset_every),
+    run files in `out` (default: the run folder, build/counter unless ZT_RUN_ROOT, zunatally.runs)."""
+    out = Path(out or runs.folder("counter"))
+    out.mkdir(parents=True, exist_ok=True)
     if net:
         net = Path(net)
     else:
-        net = OUT / f"counter{n}.v"
+        net = out / f"counter{n}.v"
         net.write_text(netlist.counter(n))
-    stim = OUT / f"stim_{n}_{seed}.txt"
+    stim = out / f"stim_{n}_{seed}.txt"
     stim.write_text("\n".join(stream(cycles, seed, reset_every)) + "\n")
     tb = (Path(__file__).parent / "tb_counter.v").read_text()
     tb = tb.replace("@N@", str(n)).replace("@NCYC@", str(cycles)).replace("@STIM@", str(stim))
-    tbf = OUT / f"tb_counter{n}.v"
+    tbf = out / f"tb_counter{n}.v"
     tbf.write_text(tb)
     models = sorted(str(ROOT / "cells" / c / f"{c}.v") for c in library.names())
-    exe = OUT / f"tb_counter{n}.vvp"
+    exe = out / f"tb_counter{n}.vvp"
     p = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tbf), str(net), *models],
                        capture_output=True, text=True)
     if p.returncode:

@@ -28,14 +28,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from .. import library, pex, rules
+from .. import library, pex, rules, runs
 from ..equiv import bench
 from ..equiv.run import cell_gds
 from . import count
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 HERE = Path(__file__).resolve().parent
-OUT = ROOT / "build" / "counter_spice"
 REPORT = ROOT / "reports" / "counter8_spice.md"
 RULES = "rules/sg13g2_rh.yaml"
 TIMING = ("data_delay", "precharge", "evaluate", "ole_width", "ole_to_precharge")
@@ -43,6 +42,11 @@ TIMING = ("data_delay", "precharge", "evaluate", "ole_width", "ole_to_precharge"
 
 class SpiceError(Exception):
     pass
+
+
+def out_dir():
+    """The bench's run folder (build/counter_spice unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("counter_spice")
 
 
 # ---------------------------------------------------------------- settings
@@ -286,8 +290,8 @@ def run_corner(net, corner, words, expect, ref, top, s, r, run_dir):
         wave=wave.name, vectors=" ".join(vecs + extra)))
     p = bench._ngspice(deck, run_dir)
     res = Result(corner, len(words), sum(h for r_, h in words if not r_), sum(r_ for r_, _ in words), max(expect))
-    if not wave.is_file():
-        res.errors, res.detail = len(words), f"ngspice failed (exit {p.returncode}), see {run_dir / 'ngspice.log'}"
+    if not wave.is_file() or p.failure():
+        res.errors, res.detail = len(words), p.failure() or p.missing("no waveform written")
         res.wall = time.time() - t_start
         return res
     t, cols = bench._read_wave(wave, vecs)
@@ -369,7 +373,7 @@ def setup_sweep(top, corner, s, r, run_dir, setups=SETUPS):
     p = bench._ngspice(deck, run_dir)
     got = {int(i): float(v) for i, v in re.findall(r"^q(\d+)\s*=\s*(\S+)", p.stdout, re.M)}
     if len(got) != len(setups):
-        raise SpiceError(f"{run_dir / 'ngspice.log'}: setup sweep: {len(got)} of {len(setups)} measurements")
+        raise SpiceError(p.failure() or p.missing(f"setup sweep: {len(got)} of {len(setups)} measurements"))
     ok = [bench._bit(got[i], vdd, s["swing_tol"]) == "1" for i in range(len(setups))]
     # the smallest setup from which every larger one toggles too
     k = len(ok)
@@ -379,7 +383,7 @@ def setup_sweep(top, corner, s, r, run_dir, setups=SETUPS):
 
 
 # ---------------------------------------------------------------- driver
-def run(net=None, corners=None, cycles=None, seed=None, out=OUT, progress=print, pex_mode=None, probe=(),
+def run(net=None, corners=None, cycles=None, seed=None, out=None, progress=print, pex_mode=None, probe=(),
         solver=None, setup=False):
     r = rules.load()
     s = config(r)
@@ -397,7 +401,7 @@ def run(net=None, corners=None, cycles=None, seed=None, out=OUT, progress=print,
     if "Q" not in ports:
         raise SpiceError(f"{net}: no output port Q")
     expect = behavioural(words, ports["Q"][1])
-    out = Path(out) / f"{s['pex_tool']}_{s['pex_mode']}"
+    out = Path(out or out_dir()) / f"{s['pex_tool']}_{s['pex_mode']}"
     progress(f"[1/3] netlists: extract cells ({s['pex_tool']} {s['pex_mode']}), write top level of {net.name}")
     top = top_level(net, s)
     progress(f"[2/3] Icarus on the same {len(words)} cycles")
@@ -486,7 +490,7 @@ def main(argv=None):
     ap.add_argument("--probe", default="", help="comma list of extra SPICE nodes to write to wave.txt (diagnosis)")
     ap.add_argument("--solver", choices=("klu", "sparse"), default=None, help="ngspice solver other than the rule table's")
     ap.add_argument("--setup-sweep", action="store_true", help="also measure the capture cell's setup time per corner")
-    ap.add_argument("--out", default=str(OUT), help="run directory (default build/counter_spice)")
+    ap.add_argument("--out", default=None, help="run directory (default build/counter_spice)")
     ap.add_argument("--report", default=str(REPORT))
     a = ap.parse_args(argv)
     t0 = time.time()
@@ -500,7 +504,7 @@ def main(argv=None):
     text = render(res, s, r, time.time() - t0)
     print()
     print("\n".join(l for l in text.splitlines() if l.startswith("|")))
-    default = not (a.netlist or a.corners or a.cycles or a.seed is not None or a.pex_mode or a.solver or a.probe or a.out != str(OUT))
+    default = not (a.netlist or a.corners or a.cycles or a.seed is not None or a.pex_mode or a.solver or a.probe or a.out)
     if a.report and default:
         Path(a.report).write_text(text)
         print(f"wrote {a.report}")

@@ -6,12 +6,11 @@ test: outputs at the model's constant under load and leakage; fill draws no
 supply current beyond equiv.fill_max_current. One ngspice session per call."""
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from .. import kit, pex
+from .. import ngspice, pex
 from . import stimuli
 from .model import Model
 
@@ -113,13 +112,8 @@ def _pwl(values, t_step, slew, delay, vdd):
 
 
 def _ngspice(deck, run_dir):
-    shutil.copyfile(kit.pdk_root() / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
-    env = kit.env()
-    env["OMP_NUM_THREADS"] = "1"     # parallelism is over cells (-j), not inside one session
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (run_dir / "ngspice.log").write_text(p.stdout + p.stderr)
-    return p
+    """Run the deck already written at `deck` (zunatally.ngspice) -> its Result."""
+    return ngspice.run(run_dir, deck.name)
 
 
 def _bit(v, vdd, tol):
@@ -164,9 +158,9 @@ def _tran(spec, corner, c, e, common, model, ins, outs, run_dir):
         common, sources="\n".join(src), tstep=f"{e['max_timestep']:.3g}", tstop=f"{len(steps) * T:.6g}",
         wave=wave.name, vectors=" ".join(f"v(out_{o})" for o in outs)))
     p = _ngspice(deck, run_dir)
-    if not wave.is_file():
+    if not wave.is_file() or p.failure():
         return Result(spec.name, corner, "tran", len(steps), 0, False, None,
-                      f"ngspice failed (exit {p.returncode}), see {run_dir / 'ngspice.log'}")
+                      p.failure() or p.missing("no waveform written"))
     t, cols = _read_wave(wave, [f"v(out_{o})" for o in outs])
     tol = e["swing_tol"]
     fails, n, hi, lo = [], 0, {o: [] for o in outs}, {o: [] for o in outs}
@@ -241,9 +235,9 @@ def _dc(spec, corner, c, e, common, model, outs, run_dir):
         echoes="\n".join(f'echo "RES {o} $&v(out_{o})"' for o in outs)))
     p = _ngspice(deck, run_dir)
     res = dict(l.split()[1:3] for l in p.stdout.splitlines() if l.startswith("RES") and len(l.split()) >= 3)
-    if "isup" not in res:
+    if "isup" not in res or p.failure():
         return Result(spec.name, corner, "DC", 1, 0, False, None,
-                      f"ngspice failed (exit {p.returncode}), see {run_dir / 'ngspice.log'}")
+                      p.failure() or p.missing("no supply current measured"))
     fails, swing = [], None
     for o, w in zip(outs, want):
         v = float(res[o])

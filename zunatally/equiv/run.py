@@ -10,17 +10,21 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from .. import build, library, pex, rules
+from .. import build, library, pex, rules, runs
 from . import bench, report
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-OUT = ROOT / "build" / "equiv"
 REPORT = ROOT / "reports" / "extracted.md"
+
+
+def out_dir():
+    """The bench's run folder (build/equiv unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("equiv")
 
 
 def cell_gds(name):
     """Fresh GDS of the cell under build/gds (only rewritten when it changes)."""
-    out = ROOT / "build" / "gds"
+    out = runs.shared("gds")
     out.mkdir(parents=True, exist_ok=True)
     _, ly, _ = build.build_cell(name)
     g = out / f"{name}.gds"
@@ -43,7 +47,7 @@ def _cell_job(name, corners, load, tool, mode):
     try:
         spec = library.get(name)
         net = pex.extract(cell_gds(name), name, tool=tool, mode=mode)
-        return check_netlist(spec, net, corners, r, load, OUT / name)
+        return check_netlist(spec, net, corners, r, load, out_dir() / name)
     except Exception as e:      # one broken cell (any error) must not hide the others: it is a FAIL row
         msg = str(e).splitlines()[0] if str(e) else type(e).__name__
         return [bench.Result(name, c, "-", 0, 0, False, None, f"error: {msg}") for c in corners]

@@ -10,10 +10,10 @@ import hashlib
 import re
 from pathlib import Path
 
-from .. import rules
+from .. import rules, runs
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-OUT = ROOT / "build" / "pex"
+OUT = runs.shared("pex")     # shared by every run: keyed by content, file lock, atomic writes
 TOOLS = ("kpex", "magic")
 
 
@@ -55,8 +55,12 @@ def extract(gds, top, out_dir=None, tool=None, mode=None):
         if net.is_file() and stamp.is_file() and stamp.read_text() == key:
             return net
         stamp.unlink(missing_ok=True)
-        mod.run(gds, top, out_dir / "run" / top, net, mode)
-        stamp.write_text(key)
+        # netlist and key replaced whole: a reader never sees a half-written file
+        tmp_net, tmp_key = out_dir / f"{top}.spice.tmp", out_dir / f"{top}.key.tmp"
+        mod.run(gds, top, out_dir / "run" / top, tmp_net, mode)
+        tmp_net.replace(net)
+        tmp_key.write_text(key)
+        tmp_key.replace(stamp)
     return net
 
 

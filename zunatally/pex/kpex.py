@@ -6,10 +6,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .. import kit
+from .. import kit, runs
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-VENV = ROOT / "build" / "kpex-venv"
+VENV = runs.shared("kpex-venv")    # made by make pex-venv, read only here
 EXE = VENV / "bin" / "kpex"
 REQ = ROOT / "requirements-pex.txt"
 

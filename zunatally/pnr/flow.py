@@ -17,11 +17,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Optional
 
-from .. import kit, rules
+from .. import kit, rules, runs
 from . import allcells, platform as P
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "pnr"
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish", "gds"]
 TARGETS = {"synth": ["synth"], "floorplan": ["do-floorplan"], "place": ["do-place"], "cts": ["do-cts"],
            "route": ["do-route"], "finish": ["do-finish"], "gds": ["do-gds"]}
@@ -33,6 +32,11 @@ INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+[\\A-Za-z_][^\s(]*\s*\(", re.M)
 
 class FlowError(Exception):
     pass
+
+
+def out_dir():
+    """The flow's run folder (build/pnr unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("pnr")
 
 
 @dataclass
@@ -53,7 +57,7 @@ def _counter8(widths):
 
 
 def _allcells(widths):
-    out = BUILD / "allcells" / "allcells.v"
+    out = out_dir() / "allcells" / "allcells.v"
     text, _ = allcells.netlist(widths)
     out.parent.mkdir(parents=True, exist_ok=True)
     if not out.is_file() or out.read_text() != text:
@@ -106,7 +110,7 @@ class Run:
         self.views = views
         self.platform_dir = Path(platform_dir)
         self.cores = cores
-        self.work = Path(work or BUILD / design.name)
+        self.work = Path(work or out_dir() / design.name)
         self.say = say
         self.results = self.work / "results" / design.platform / design.top / "base"
         self.logs = self.work / "logs" / design.platform / design.top / "base"

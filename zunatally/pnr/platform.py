@@ -12,18 +12,22 @@ import re
 import sys
 from pathlib import Path
 
-from .. import kit, library, rules
+from .. import kit, library, rules, runs
 from . import views as V
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-OUT = ROOT / "build" / "platform" / "zuna_tally"
 FILES = ["config.mk", "pdn.tcl", "make_tracks.tcl", "tapcell.tcl", "fastroute.tcl", "setRC.tcl"]
 FIELD = re.compile(r"@([A-Z0-9_]+)@")
 
 
 class PlatformError(Exception):
     pass
+
+
+def out_dir():
+    """Where the platform is generated (build/platform/zuna_tally unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("platform", "zuna_tally")
 
 
 def flow_home():
@@ -83,7 +87,7 @@ def cell_roles(widths):
             "fill": sorted(fills, key=lambda n: (-widths[n], n))}
 
 
-def fields(v):
+def fields(v, out):
     r = rules.load()
     st = stock_platform()
     kt = kit.pdk_root() / "libs.tech" / "klayout" / "tech"
@@ -95,7 +99,7 @@ def fields(v):
     mb = roles["min_buf"]
     return {
         "TECH_LEF": kit.stdcell("lef", "sg13g2_tech.lef"), "SC_LEF": v["lef"],
-        "TYP_LIB": v["typ"], "SLOW_LIB": v["slow"], "GDS": v["gds"], "CDL": OUT / "zuna_tally.cdl",
+        "TYP_LIB": v["typ"], "SLOW_LIB": v["slow"], "GDS": v["gds"], "CDL": Path(out) / "zuna_tally.cdl",
         "TIEHI": " ".join(roles["tiehi"]), "TIELO": " ".join(roles["tielo"]),
         "MIN_BUF": " ".join(mb), "MIN_BUF_CELL": mb[0], "CTS_BUF": roles["cts_buf"],
         "FILL": " ".join(roles["fill"]), "SITE": r["template.site_name"],
@@ -123,11 +127,11 @@ def cdl_text():
     return "\n".join(parts) + "\n"
 
 
-def write(v, out=OUT):
-    """Render every template into out; -> out."""
-    out = Path(out)
+def write(v, out=None):
+    """Render every template into out (default out_dir()); -> out."""
+    out = Path(out or out_dir())
     out.mkdir(parents=True, exist_ok=True)
-    values = fields(v)
+    values = fields(v, out)
     for f in FILES:
         text = render((TEMPLATES / f).read_text(), values, f)
         dst = out / f

@@ -6,18 +6,22 @@ import os
 import re
 from pathlib import Path
 
-from .. import build, library
+from .. import build, library, runs
 from ..char import config
 
 ROOT = Path(__file__).resolve().parents[2]
 LIB = ROOT / "lib"
-GENERATED = ROOT / "build" / "pnr" / "views"
-GDS = ROOT / "build" / "gds" / "zuna_tally.gds"
+GDS = runs.shared("gds", "zuna_tally.gds")      # the shared GDS (zunatally.build, atomic writes)
 CORNERS = ("typ", "slow")
 
 
 class ViewsError(Exception):
     pass
+
+
+def generated():
+    """Where missing views are generated (build/pnr/views unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("pnr", "views")
 
 
 def _paths(d):
@@ -63,12 +67,13 @@ def locate(views_dir=None, jobs=2, make_gds=True):
     else:
         p = _paths(LIB)
         if missing(p):
-            p = _paths(GENERATED)
+            gen = generated()
+            p = _paths(gen)
             if missing(p):
                 print(f"[views] lib/ incomplete ({'; '.join(missing(_paths(LIB)))}); "
-                      f"generating into {GENERATED}", flush=True)
+                      f"generating into {gen}", flush=True)
                 from ..views.__main__ import generate
-                generate(GENERATED, config.corners(names=list(CORNERS)), jobs)
+                generate(gen, config.corners(names=list(CORNERS)), jobs)
             bad = missing(p)
             if bad:
                 raise ViewsError("; ".join(bad))

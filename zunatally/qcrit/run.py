@@ -22,11 +22,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import build, library, pex, rules
+from .. import build, library, pex, rules, runs
 from . import config, deck, keeper, netlist, report, session, spacing, states
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "build" / "qcrit"
 REPORT = ROOT / "reports" / "qcrit.md"
 DYN_KINDS = ("dyn_n", "dyn_p")
 
@@ -59,8 +58,13 @@ class Result:
     spacing_notes: dict = field(default_factory=dict)
 
 
+def out_dir():
+    """The bench's run folder (build/qcrit unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("qcrit")
+
+
 def cell_gds(name):
-    out = ROOT / "build" / "gds"
+    out = runs.shared("gds")
     out.mkdir(parents=True, exist_ok=True)
     _, ly, _ = build.build_cell(name)
     g = out / f"{name}.gds"
@@ -100,7 +104,7 @@ def prepare(names, subset=False, progress=print, kit_cells=True):
         dut, why = netlist_of(name, bench)
         sources[name] = (dut.source, why)
         progress(f"[{k}/{len(todo)}] {name:<14} netlist {dut.source}{' (' + why + ')' if why else ''}")
-        sts = states.for_cell(spec, OUT / "models" / name)
+        sts = states.for_cell(spec, out_dir() / "models" / name)
         ins, outs = states.ports(spec)
         if not sts or not dut.devices:
             continue
@@ -123,7 +127,7 @@ def prepare(names, subset=False, progress=print, kit_cells=True):
             dut = netlist.kit_cell(kc)
             sources[kc] = ("kit", "")
             sts = [states.State(" ".join(_kit_word(w, pmap) for w in st.label.split()), st.vectors, st.expect)
-                   for st in states.for_cell(spec, OUT / "models" / ours)]
+                   for st in states.for_cell(spec, out_dir() / "models" / ours)]
             if subset:
                 sts = representative(sts, spec, states.ports(spec)[0])
             ins, outs = states.ports(spec)
@@ -167,7 +171,7 @@ def run_all(names=None, corners=None, subset=False, progress=print, cpus="auto",
     names = names or library.names()
     for n in names:
         library.get(n)
-    out = Path(out or OUT)
+    out = Path(out or out_dir())
     bench, circuits, sources, specs, load = prepare(names, subset, progress, kit_cells)
     corners = config.corners_of(r, corners or bench.corners)
     if cpus == "auto":

@@ -1,12 +1,12 @@
 """One ngspice process per corner: writes every circuit file and the control
-script into the corner's run directory, runs it, and reads the RES lines."""
+script into the corner's run directory, runs it (zunatally.ngspice), and reads
+the RES lines."""
 import shutil
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
+from .. import ngspice
 from . import deck
 
 
@@ -30,7 +30,6 @@ def write(circuits, bench, corner, cdef, load, run_dir):
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    shutil.copyfile(kit.pdk_root() / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
     blocks = []
     for c in circuits:
         f = f"{deck.safe(c.name)}.cir"
@@ -45,26 +44,19 @@ def run(circuits, bench, corner, cdef, load, run_dir, cpus=None, progress=None):
     """-> (list of Point, wall time s). cpus: e.g. "0" to pin the process (taskset).
     progress(text) is called as each circuit finishes."""
     deck_path = write(circuits, bench, corner, cdef, load, run_dir)
-    cmd = ["ngspice", "-b", deck_path.name]
-    if cpus is not None:
-        cmd = ["taskset", "-c", str(cpus)] + cmd
-    log = deck_path.parent / "session.log"
-    err = deck_path.parent / "session.err"
     t0 = time.time()
-    out = []
-    with open(log, "w") as lf, open(err, "w") as ef:
-        p = subprocess.Popen(cmd, cwd=deck_path.parent, env=kit.env(), stdout=subprocess.PIPE, stderr=ef,
-                             text=True, stdin=subprocess.DEVNULL)
-        k = 0
-        for line in p.stdout:
-            lf.write(line)
-            out.append(line)
-            if line.startswith("RES end ") and progress:
-                k += 1
-                progress(f"[{corner} {k}/{len(circuits)}] {line.split()[2]} done ({time.time() - t0:.0f} s)")
-        rc = p.wait()
+    k = [0]
+
+    def on_line(line):
+        if line.startswith("RES end ") and progress:
+            k[0] += 1
+            progress(f"[{corner} {k[0]}/{len(circuits)}] {line.split()[2]} done ({time.time() - t0:.0f} s)")
+
+    res = ngspice.run(deck_path.parent, deck_path.name, cpus=cpus, on_line=on_line)
     wall = time.time() - t0
-    return parse("".join(out), circuits, log, rc, err.read_text()), wall
+    if res.failure():
+        raise SessionError(res.failure())
+    return parse(res.stdout, circuits, res.log, res.returncode, res.stderr), wall
 
 
 def parse(stdout, circuits, log, rc=0, stderr=""):

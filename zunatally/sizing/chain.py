@@ -23,11 +23,10 @@ their clock is high (what a clock buffer would draw from VDD for them).
 """
 import itertools
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit, library, pex
+from .. import library, ngspice, pex
 
 # (n-type cell, p-type cell). The carry pair is the paper's critical path
 # (alternating AOI/OAI stages); the others pair series with series and parallel
@@ -170,12 +169,8 @@ def simulate(text, run_dir, vdd, swing_tol):
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    (run_dir / "chain.sp").write_text(text)
-    shutil.copyfile(kit.pdk_root() / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
-    p = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=run_dir, env=kit.env(), capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL, timeout=1800)
-    (run_dir / "ngspice.log").write_text(p.stdout + p.stderr)
-    res = [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("RES ")]
+    p = ngspice.run(run_dir, "chain.sp", text)
+    res = p.records()
     vals = []
     for s in (res[-1] if res else []):
         try:
@@ -183,7 +178,7 @@ def simulate(text, run_dir, vdd, swing_tol):
         except ValueError:
             vals.append(None)
     if len(vals) != 11 or any(v is None for v in vals):
-        return Point(False, f"ngspice: measurement missing (exit {p.returncode}), see {run_dir / 'ngspice.log'}")
+        return Point(False, p.failure() or p.missing("measurement missing"))
     ts0, ts1, ts2, qn1, qp2, qck, qckp, s1lo, s2hi, s1hi, s2lo = vals
     lo, hi = swing_tol * vdd, (1 - swing_tol) * vdd
     bad = [f"{n}={v:.3f} V" for n, v, good in (("s1 precharged", s1hi, s1hi >= hi), ("s2 predischarged", s2lo, s2lo <= lo),

@@ -8,11 +8,9 @@ sg13_lv_nmos / sg13_lv_pmos at one corner (one session):
   extracted W, AD, PD), held off, drain swung over VDD, / VDD / W. Junction
   plus gate-drain overlap: what that drain adds to the node it drives.
 """
-import shutil
-import subprocess
 from pathlib import Path
 
-from .. import kit
+from .. import ngspice
 
 NAMES = ("isat_n", "isat_p", "cg_n", "cg_p", "cj_n", "cj_p")
 
@@ -86,16 +84,12 @@ echo "RES q $&qgn $&qgp $&qjn $&qjp"
 """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "devices.sp").write_text(deck)
-    shutil.copyfile(kit.pdk_root() / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
-    p = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=run_dir, env=kit.env(), capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL, timeout=600)
-    (run_dir / "ngspice.log").write_text(p.stdout + p.stderr)
-    res = {l.split()[1]: l.split()[2:] for l in p.stdout.splitlines() if l.startswith("RES ")}
+    p = ngspice.run(run_dir, "devices.sp", deck)
+    res = {r[0]: r[1:] for r in p.records() if r}
     try:
         idn, idp = (abs(float(x)) for x in res["isat"])
         qgn, qgp, qjn, qjp = (abs(float(x)) for x in res["q"])
     except (KeyError, ValueError):
-        raise DeviceError(f"{run_dir / 'devices.sp'}: ngspice gave no device values (exit {p.returncode})")
+        raise DeviceError(p.failure() or p.missing("ngspice gave no device values"))
     return {"isat_n": idn, "isat_p": idp, "cg_n": qgn / vdd, "cg_p": qgp / vdd,
             "cj_n": qjn / vdd / (wn * 1e6), "cj_p": qjp / vdd / (wp * 1e6)}

@@ -33,7 +33,7 @@ def main(argv=None):
     ap.add_argument("--wn", default=None, help="base widths (um), default sizing.sweep_wn")
     ap.add_argument("--pairs", default=None, help="ncell:pcell,... (first is the one proposed from)")
     ap.add_argument("--corners", default=None, help="default: every corner of the rule table")
-    ap.add_argument("--out", default=str(variants.OUT))
+    ap.add_argument("--out", default=None, help="run folder (default build/sizing)")
     ap.add_argument("--report", default=str(ROOT / "reports" / "sizing.md"))
     ap.add_argument("--png", default=str(ROOT / "reports" / "sizing.png"))
     a = ap.parse_args(argv)
@@ -49,7 +49,7 @@ def main(argv=None):
     except (rules.RuleError, sweep.SweepError, sweep.chain.library.UnknownCell) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    out = Path(a.out)
+    out = Path(a.out or variants.out_dir())
     out.mkdir(parents=True, exist_ok=True)
     beta = r["equiv.fanout"]
     print(f"sizing sweep: {len(alphas)} alphas x Wn {widths} x {len(pairs)} pairs, corners {corners}, -j {a.jobs}",

@@ -93,7 +93,8 @@ def _job(alpha, wn, pairs, corners, out):
     return rows, nets, time.time() - t0
 
 
-def run(alphas, widths, pairs, corners, jobs=1, out=variants.OUT, progress=print):
+def run(alphas, widths, pairs, corners, jobs=1, out=None, progress=print):
+    out = Path(out or variants.out_dir())
     # alpha-major order: the first jobs of each Wn check its n-type cells, later ones find them cached
     jobs_list = [(a, w) for a in alphas for w in widths]
     rows, nets = [], {}
@@ -120,7 +121,7 @@ def run(alphas, widths, pairs, corners, jobs=1, out=variants.OUT, progress=print
     return rows, nets
 
 
-def device_values(r, corners, pairs, nets, out=variants.OUT):
+def device_values(r, corners, pairs, nets, out=None):
     """Kit values per corner for eq. (7). The output devices (for Cj) are those
     of the first pair with a buildable variant, at the variant closest to the
     rule table's alpha (widest Wn on a tie)."""
@@ -137,5 +138,5 @@ def device_values(r, corners, pairs, nets, out=variants.OUT):
     gp = devices.output_device(net[pair[1]], chain._out_port(lib.get(pair[1])), r["library.pmos"],
                                variants.wp_of(w, a))
     vals = {c: devices.measure(r["corners"][c], r["template.gate_length"], gn, gp,
-                               Path(out) / "devices" / c) for c in corners}
+                               Path(out or variants.out_dir()) / "devices" / c) for c in corners}
     return vals, dict(pair=f"{pair[0]}:{pair[1]}", alpha=a, wn=w, geom_n=gn, geom_p=gp)

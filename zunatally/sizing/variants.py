@@ -24,16 +24,20 @@ from pathlib import Path
 
 import yaml
 
-from .. import kit, pex, rules
+from .. import kit, pex, rules, runs
 from ..checks import drc
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-OUT = ROOT / "build" / "sizing"
 CACHE_FORMAT = b"sizing-cell-v2"   # change when the cached verdict's meaning changes
 
 
 class VariantError(Exception):
     """The bench itself failed: no verdict on the cells."""
+
+
+def out_dir():
+    """The sweep's run folder (build/sizing unless ZT_RUN_ROOT, zunatally.runs)."""
+    return runs.folder("sizing")
 
 
 @dataclass
@@ -53,8 +57,8 @@ class Variant:
         return "; ".join(bad) or "not checked"
 
 
-def variant_dir(wn, alpha, out=OUT):
-    return Path(out) / f"alpha_{alpha:.2f}" / f"wn{wn:.2f}"
+def variant_dir(wn, alpha, out=None):
+    return Path(out or out_dir()) / f"alpha_{alpha:.2f}" / f"wn{wn:.2f}"
 
 
 def wp_of(wn, alpha):
@@ -126,12 +130,12 @@ def _drc_batch(items, run_dir):
     return out
 
 
-def make(wn, alpha, pairs, out=OUT):
+def make(wn, alpha, pairs, out=None):
     """Generate, DRC and extract the cells of `pairs` at (wn, alpha). Never
     raises for a cell that cannot be built: its reason says why. A cell is only
     checked while its pair can still be built, and only extracted when every
     cell of its pair passed."""
-    out = Path(out)
+    out = Path(out or out_dir())
     cells = list(dict.fromkeys(c for p in pairs for c in p))
     d = variant_dir(wn, alpha, out)
     v = Variant(wn, alpha, wp_of(wn, alpha), d)

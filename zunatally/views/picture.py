@@ -1,22 +1,23 @@
 """A small PNG of a cell's layout (KLayout, the kit's layer colours), for the
-datasheets. The GDS is written to build/datasheets/ first (a run-time copy)."""
+datasheets. The GDS is written to the run folder datasheets/ first (a run-time copy;
+build/datasheets unless ZT_RUN_ROOT, zunatally.runs)."""
 from pathlib import Path
 
 import klayout.lay as lay
 
-from .. import build, kit
+from .. import build, kit, runs
 
 ROOT = Path(__file__).resolve().parents[2]
-WORK = ROOT / "build" / "datasheets"
 PX_PER_UM = 60          # 5.04 um rows -> ~300 px tall
 MAX_WIDTH = 800         # px; wide cells are drawn smaller
 MAX_BYTES = 100_000
 
 
 def png(cell, path):
-    WORK.mkdir(parents=True, exist_ok=True)
+    work = runs.folder("datasheets")
+    work.mkdir(parents=True, exist_ok=True)
     _, ly, kc = build.build_cell(cell)
-    g = WORK / f"{cell}.gds"
+    g = work / f"{cell}.gds"
     build.write_if_changed(ly, g)
     v = lay.LayoutView()
     v.set_config("background-color", "#ffffff")

@@ -1,0 +1,83 @@
+"""CI stands on its own: .ci/run installs what it uses and checks the machine's
+tools up front (a missing one is one line naming it); no path into a home folder
+is written in the Makefile, .ci/, tools/ or zunatally/."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+TOOLS = ["ngspice", "klayout", "iverilog", "vvp", "yosys", "openroad", "sta", "taskset"]
+HOME_PATH = re.compile(r"/root\b|/home/|~/|\$\{?HOME\b|\.pyenv|\bexpanduser\(|Path\.home\(")
+
+
+def _files():
+    yield ROOT / "Makefile"
+    for d in (".ci", "tools", "zunatally"):
+        yield from (p for p in (ROOT / d).rglob("*") if p.is_file() and "__pycache__" not in p.parts)
+
+
+def test_no_home_paths():
+    bad = []
+    for f in _files():
+        for i, line in enumerate(f.read_text(errors="replace").splitlines(), 1):
+            if HOME_PATH.search(line):
+                bad.append(f"{f.relative_to(ROOT)}:{i}: {line.strip()}")
+    assert not bad, "paths into a home folder:\n" + "\n".join(bad)
+
+
+def test_home_path_scan_can_fail():
+    assert HOME_PATH.search("PYTHON312 ?= $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12)")
+    assert HOME_PATH.search('cache = os.path.expanduser("~/x")')
+    assert not HOME_PATH.search("export PDK_ROOT ?= /opt/pdk")
+
+
+def _shim_path(tmp_path, leave_out):
+    """A PATH with the system folders and every machine tool but `leave_out`."""
+    shims = tmp_path / "bin"
+    shims.mkdir()
+    import shutil
+    for t in TOOLS + ["make", "dpkg-query"]:
+        w = shutil.which(t)
+        if t != leave_out and w and not w.startswith(("/usr/bin/", "/bin/")):
+            (shims / t).symlink_to(w)
+    return f"{shims}:/usr/sbin:/usr/bin:/sbin:/bin"
+
+
+def _check(env):
+    return subprocess.run(["sh", ".ci/run", "--check"], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_ci_checks_pass_with_empty_home(tmp_path):
+    home = tmp_path / "home"
+    home.mkdir()
+    r = _check({**os.environ, "HOME": str(home)})
+    assert r.returncode == 0, r.stderr
+    assert "Python: project" in r.stdout
+
+
+@pytest.mark.parametrize("tool", ["ngspice", "openroad"])
+def test_missing_tool_is_one_line(tmp_path, tool):
+    r = _check({**os.environ, "PATH": _shim_path(tmp_path, tool), "HOME": str(tmp_path)})
+    assert r.returncode != 0
+    err = r.stderr.strip()
+    assert err.count("\n") == 0 and f"'{tool}'" in err, err
+
+
+def test_missing_kit_is_one_line(tmp_path):
+    r = _check({**os.environ, "PDK_ROOT": str(tmp_path / "nokit"), "HOME": str(tmp_path)})
+    assert r.returncode != 0
+    err = r.stderr.strip()
+    assert err.count("\n") == 0 and "nokit" in err, err
+
+
+def test_find_python_by_version():
+    r = subprocess.run(["tools/find-python", "3.12"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0
+    v = subprocess.run([r.stdout.strip(), "-c", "import sys; print(sys.version_info[:2] >= (3, 12))"],
+                       capture_output=True, text=True).stdout.strip()
+    assert v == "True"
+    r = subprocess.run(["tools/find-python", "3.98", "3.99"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 1 and r.stderr.strip().count("\n") == 0 and "3.98" in r.stderr

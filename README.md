@@ -14,6 +14,17 @@ make test   # the test suite; this is what CI runs (.ci/run)
 
 Both are idempotent: the venv is made once, GDS files are only rewritten when
 their bytes change, and check results are cached by content hash in `build/cache`.
+`make test` ends by printing [`UNMET.md`](UNMET.md): every figure not yet met and every
+row, cell and fault of the statement of work or an open issue not built yet, so every
+CI log ends with what is still missing (`tests/test_unmet.py` checks its rows).
+
+CI runs `.ci/run` on a clean clone: it installs the Debian packages the project runs when
+they are missing (`make`, `python3.11`, `python3.11-venv`, `python3-venv`, `util-linux`;
+`apt-get update` once, only then), checks up front the tools this machine kind provides
+(ngspice, klayout, iverilog, yosys, openroad, sta, ORFS in `$FLOW_HOME`, the kit in
+`$PDK_ROOT`, the kit Python `$PYTHON_EXE`) with a one-line error naming what is missing,
+then runs `make test`. `.ci/run --check` runs only the checks. It needs no HOME:
+`HOME=$(mktemp -d) CI=true bash .ci/run`.
 
 Other tasks: `make cell CELL=zt_inv_x1` (one cell), `make views`, `make datasheets`,
 `make extracted`, `make qcrit`, `make sizing`, `make clockdrv`, `make counter-spice`,
@@ -26,9 +37,12 @@ the transistor-level counter 313 s, the equivalence bench 205 s, the sizing swee
 abutment array, characterisation 594 s). Both measured while other runs kept the
 remaining cores busy.
 
-Needs on the machine: `python3.11`, the kit under `$PDK_ROOT/ihp-sg13g2`, and the
-kit Python `$PYTHON_EXE` (with klayout) for the kit's `run_drc.py` / `run_lvs.py`.
-The Makefile exports `PDK=ihp-sg13g2` for every kit tool.
+Needs on the machine: a Python 3.11 and a Python >= 3.12, each with `venv` (the project
+venv and klayout-pex's), found on PATH by version with `tools/find-python` (no path is
+named: here the 3.11 is the first `python3.11` on PATH and the >= 3.12 is Debian's
+`python3.13`); the kit under `$PDK_ROOT/ihp-sg13g2`; and the kit Python `$PYTHON_EXE`
+(with klayout) for the kit's `run_drc.py` / `run_lvs.py`. The Makefile exports
+`PDK=ihp-sg13g2` for every kit tool.
 
 ## Layout of the repository
 
@@ -36,6 +50,10 @@ The Makefile exports `PDK=ihp-sg13g2` for every kit tool.
 |---|---|
 | `rules/sg13g2_rh.yaml` | the one rule table: template, guard ring, pins, sensitive-drain rule, sizing, corners |
 | `zunatally/rules.py` | loads and validates it (one-line error naming file and key) |
+| `zunatally/ngspice.py` | the one ngspice runner every bench uses: run folder, the kit's `.spiceinit` plus `set num_threads=1`, `<deck>.log`, failure and count-limit detection (`tests/test_ngspice.py` fails if anything else starts ngspice) |
+| `zunatally/runs.py` | run folders (`<run root>/<bench>`) and the shared content-keyed caches |
+| `UNMET.md` | what is not met or not built yet; printed at the end of `make test` |
+| `.ci/run`, `tools/find-python` | CI entry (installs, checks, `make test`); Python found by version |
 | `zunatally/canvas.py` | the row template (rails, two closed guard rings, fixed NWell/pSD edges, prBoundary) and the stick-diagram placer |
 | `zunatally/families/*.py` | one module per cell family; a cell is one function plus one line in `CELLS` |
 | `cells/<cell>/` | the cell's hand-written schematic (`.cdl`), later its Verilog model and datasheet |
@@ -45,6 +63,14 @@ The Makefile exports `PDK=ihp-sg13g2` for every kit tool.
 | `tests/` | pytest suite; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |
 
 Build output (GDS, run directories, venv) goes to `build/`, which is ignored.
+Each bench writes its run files to its own run folder, `<run root>/<bench>` (`zunatally/runs.py`):
+the run root is `build/` for `make` targets and `$ZT_RUN_ROOT` when set; every pytest session
+sets it to a fresh `build/runs/run-*` (tests themselves use pytest's `tmp_path`), so two runs never
+share a run folder. Only the content-keyed caches `build/gds`, `build/pex`, `build/cache` (atomic
+writes) and the venvs are shared. Old run folders stay until `make clean`.
+No run is limited in seconds: ngspice stops at its own count limits (Newton iterations
+itl1/itl4, the transient time-step floor) and a session so stopped fails naming the limit
+(`zunatally/ngspice.py`); searches stop at their bisection resolution, benches at their cycles.
 
 ## Template
 
