@@ -30,12 +30,14 @@ Other tasks: `make cell CELL=zt_inv_x1` (one cell), `make views`, `make datashee
 `make extracted`, `make qcrit`, `make sizing`, `make clockdrv`, `make counter-spice`,
 `make pnr`, `make pnr-compare`, `make corners`, `make clean`.
 
-Wall time on a fresh clone (`CI=true bash .ci/run`, commit c78f751): `make test` 35 min
-53 s on 2 cores (`taskset -c 6,7`, 181 passed; slowest: the views regeneration 550 s,
-the transistor-level counter 313 s, the equivalence bench 205 s, the sizing sweep 195 s),
-15 min 27 s on 6 cores. `make` on 2 cores: 12 min 57 s (sign-off of 22 cells and the
-abutment array, characterisation 594 s). Both measured while other runs kept the
-remaining cores busy.
+Wall time on a fresh clone, commit 8076616, empty HOME: `.ci/run` 24 min 43 s on 2 cores
+(`taskset -c 0,1`; `make test` 218 passed in 24 min 05 s; slowest: the views regeneration
+500 s, the transistor-level counter 148 s, the keeper Qcrit subset 148 s, the counter8 route
+119 s, sign-off 91 s, clock driver 87 s, equivalence 71 s, sizing 46 s). `make` on 2 cores
+(`taskset -c 2,3`, at the same time): 11 min 14 s, and the regenerated views and datasheets
+equal the committed ones. Before the one ngspice runner gave every session one thread
+(c78f751) the same test run took 35 min 53 s on 2 cores: counter 313 s, equivalence 205 s,
+sizing 195 s.
 
 Needs on the machine: a Python 3.11 and a Python >= 3.12, each with `venv` (the project
 venv and klayout-pex's), found on PATH by version with `tools/find-python` (no path is
