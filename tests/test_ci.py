@@ -2,6 +2,7 @@
 tools up front (a missing one is one line naming it); no path into a home folder
 is written in the Makefile, .ci/, tools/ or zunatally/."""
 import os
+import pwd
 import re
 import subprocess
 from pathlib import Path
@@ -10,7 +11,34 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOLS = ["ngspice", "klayout", "iverilog", "vvp", "yosys", "openroad", "sta", "taskset"]
-HOME_PATH = re.compile(r"/root\b|/home/|~/|\$\{?HOME\b|\.pyenv|\bexpanduser\(|Path\.home\(")
+
+
+def home_folders():
+    """The machine's home folders, read from the machine, not written here: the home of
+    every user with a login shell (passwd database), $HOME, and the folder new users'
+    homes go into (`useradd -D`)."""
+    homes = {u.pw_dir for u in pwd.getpwall()
+             if not u.pw_shell.endswith(("nologin", "false", "sync")) and u.pw_dir not in ("", "/")}
+    if os.environ.get("HOME", "/") not in ("", "/"):
+        homes.add(os.environ["HOME"])
+    try:
+        out = subprocess.run(["useradd", "-D"], capture_output=True, text=True).stdout
+        homes.update(m + "/" for m in re.findall(r"^HOME=(/\S+)$", out, re.M))
+    except FileNotFoundError:
+        pass
+    return sorted(homes)
+
+
+def _home_pattern(homes):
+    # a home folder itself, the shell's ~ and $HOME, Python's expanduser/Path.home,
+    # and a version manager's folder kept in a home (pyenv)
+    named = [re.escape(h) + ("" if h.endswith("/") else r"(/|\b)") for h in homes]
+    return re.compile("|".join(named + [r"(^|[\s=:'\"(])~[\w.-]*/", r"\$\{?HOME\b", r"\.pyenv",
+                                         r"\bexpanduser\(", r"Path\.home\("]))
+
+
+HOMES = home_folders()
+HOME_PATH = _home_pattern(HOMES)
 
 
 def _files():
@@ -29,9 +57,14 @@ def test_no_home_paths():
 
 
 def test_home_path_scan_can_fail():
-    assert HOME_PATH.search("PYTHON312 ?= $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12)")
-    assert HOME_PATH.search('cache = os.path.expanduser("~/x")')
+    assert HOMES, "no home folder found on this machine to scan for"
+    for h in HOMES:
+        assert HOME_PATH.search(f"PYTHON312 ?= $(wildcard {h.rstrip('/')}/versions/3.12*/bin/python3.12)"), h
+    user = pwd.getpwuid(os.getuid()).pw_name
+    assert HOME_PATH.search(f"cp x ~{user}/y"), "the shell form of a home folder"
+    assert HOME_PATH.search("cache = os.path.expanduser(p)") and HOME_PATH.search("PATH=$HOME/bin")
     assert not HOME_PATH.search("export PDK_ROOT ?= /opt/pdk")
+    assert not HOME_PATH.search("x = a ~b")       # a bit-wise not, not a home folder
 
 
 def _shim_path(tmp_path, leave_out):
