@@ -19,13 +19,11 @@ PKG = ROOT / "zunatally"
 
 # every use of a shared cache in build/, one line each on why it may be shared
 SHARED_USERS = {
-    "zunatally/build.py": {"gds"},             # default --out; write_if_changed: private temp file + os.replace
+    "zunatally/build.py": {"gds"},             # default --out and cell_gds(); write_if_changed: private temp file + os.replace
     "zunatally/signoff.py": {"gds", "cache"},  # reads the built GDS; results by content hash, temp file + os.replace
     "zunatally/pex/__init__.py": {"pex"},      # netlists keyed by GDS hash + tool + version, file lock, os.replace
     "zunatally/pex/kpex.py": {"kpex-venv"},    # klayout-pex's venv (make pex-venv), only run
     "zunatally/checks/kitxor.py": {"gds"},     # default --gds: the library GDS, only read
-    "zunatally/qcrit/run.py": {"gds"},         # cell GDS through build.write_if_changed (atomic, same bytes)
-    "zunatally/equiv/run.py": {"gds"},         # cell GDS through build.write_if_changed (atomic, same bytes)
     "zunatally/pnr/views.py": {"gds"},         # the library GDS after build.main, only read
 }
 

@@ -49,6 +49,17 @@ def build_cell(name, tpl=None):
     return b, ly, kc
 
 
+def cell_gds(name):
+    """Fresh GDS of one cell in the shared build/gds (only rewritten when its bytes change;
+    atomic, so benches side by side may ask for the same cell)."""
+    out = runs.shared("gds")
+    out.mkdir(parents=True, exist_ok=True)
+    _, ly, _ = build_cell(name)
+    g = out / f"{name}.gds"
+    write_if_changed(ly, g)
+    return g
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=str(runs.shared("gds")))   # shared: atomic, bytes fixed by the checkout

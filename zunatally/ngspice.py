@@ -119,6 +119,10 @@ class Result:
         return (f"{self.deck}: {what} (ngspice exit {self.returncode}"
                 + (f", limit hit: {lim}" if lim else "") + f"), see {self.log}")
 
+    def reason(self, what):
+        """Why a bench has no result: the session's failure, else `what` is missing."""
+        return self.failure() or self.missing(what)
+
 
 def run(run_dir, name, deck=None, cpus=None, check=False, on_line=None):
     """Run ngspice in batch mode on `run_dir/name` (written from `deck` when given).

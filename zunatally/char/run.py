@@ -20,12 +20,12 @@ from . import (capacitance, clocked, config, delay, leakage, logic, netlist, ngs
                waveform)
 
 ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
 
 
 def out_dir():
     """The run folder (build/char unless ZT_RUN_ROOT, zunatally.runs)."""
     return runs.folder("char")
-HERE = Path(__file__).resolve().parent
 
 
 class CharError(Exception):

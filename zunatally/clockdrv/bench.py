@@ -157,5 +157,5 @@ def run(cfg, corner, timing="staggered", fixed_times=None, early=None, tag=None,
         tstop=f"{tstop:.6g}", max_step=f"{cfg.max_step:.3g}", wave=wave.name, vectors=" ".join(vec_names))
     p = ngspice.run(run_dir, "bench.sp", text)
     if p.failure() or not wave.is_file():
-        raise BenchError(p.failure() or p.missing("no waveform written"))
+        raise BenchError(p.reason("no waveform written"))
     return Run(corner, timing, cfg, vdd, gates, outputs, vecs, t_cycle, Waves(wave), run_dir, early)

@@ -28,7 +28,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from .. import library, pex, rules, runs
+from .. import library, ngspice, pex, rules, runs
 from ..equiv import bench
 from ..equiv.run import cell_gds
 from . import count
@@ -288,10 +288,10 @@ def run_corner(net, corner, words, expect, ref, top, s, r, run_dir):
         sources="\n".join(srcs), solver_option="option klu" if s["solver"] == "klu" else "",
         max_step=f"{s['max_step']:.3g}", tstop=f"{len(words) * s['period'] + s['precharge']:.6g}",
         wave=wave.name, vectors=" ".join(vecs + extra)))
-    p = bench._ngspice(deck, run_dir)
+    p = ngspice.run(run_dir, deck.name)
     res = Result(corner, len(words), sum(h for r_, h in words if not r_), sum(r_ for r_, _ in words), max(expect))
     if not wave.is_file() or p.failure():
-        res.errors, res.detail = len(words), p.failure() or p.missing("no waveform written")
+        res.errors, res.detail = len(words), p.reason("no waveform written")
         res.wall = time.time() - t_start
         return res
     t, cols = bench._read_wave(wave, vecs)
@@ -370,10 +370,10 @@ def setup_sweep(top, corner, s, r, run_dir, setups=SETUPS):
         includes=f".include {Path(path).resolve()}\n.include {Path(lpath).resolve()}", ck_pwl=ck, r_pwl=rst,
         copies="\n".join(copies), max_step=f"{s['max_step'] / 5:.3g}", tstop=f"{t2 + 3}n",
         solver_option="option klu" if s["solver"] == "klu" else "", measures="\n".join(meas)))
-    p = bench._ngspice(deck, run_dir)
+    p = ngspice.run(run_dir, deck.name)
     got = {int(i): float(v) for i, v in re.findall(r"^q(\d+)\s*=\s*(\S+)", p.stdout, re.M)}
     if len(got) != len(setups):
-        raise SpiceError(p.failure() or p.missing(f"setup sweep: {len(got)} of {len(setups)} measurements"))
+        raise SpiceError(p.reason(f"setup sweep: {len(got)} of {len(setups)} measurements"))
     ok = [bench._bit(got[i], vdd, s["swing_tol"]) == "1" for i in range(len(setups))]
     # the smallest setup from which every larger one toggles too
     k = len(ok)

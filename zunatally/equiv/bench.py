@@ -111,11 +111,6 @@ def _pwl(values, t_step, slew, delay, vdd):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
 
 
-def _ngspice(deck, run_dir):
-    """Run the deck already written at `deck` (zunatally.ngspice) -> its Result."""
-    return ngspice.run(run_dir, deck.name)
-
-
 def _bit(v, vdd, tol):
     if v >= (1 - tol) * vdd:
         return "1"
@@ -157,10 +152,9 @@ def _tran(spec, corner, c, e, common, model, ins, outs, run_dir):
     deck.write_text(Template((HERE / "tran.sp.tmpl").read_text()).substitute(
         common, sources="\n".join(src), tstep=f"{e['max_timestep']:.3g}", tstop=f"{len(steps) * T:.6g}",
         wave=wave.name, vectors=" ".join(f"v(out_{o})" for o in outs)))
-    p = _ngspice(deck, run_dir)
+    p = ngspice.run(run_dir, deck.name)
     if not wave.is_file() or p.failure():
-        return Result(spec.name, corner, "tran", len(steps), 0, False, None,
-                      p.failure() or p.missing("no waveform written"))
+        return Result(spec.name, corner, "tran", len(steps), 0, False, None, p.reason("no waveform written"))
     t, cols = _read_wave(wave, [f"v(out_{o})" for o in outs])
     tol = e["swing_tol"]
     fails, n, hi, lo = [], 0, {o: [] for o in outs}, {o: [] for o in outs}
@@ -233,11 +227,10 @@ def _dc(spec, corner, c, e, common, model, outs, run_dir):
     deck.write_text(Template((HERE / "dc.sp.tmpl").read_text()).substitute(
         common, leak=e["tie_leak_current"], leaks="\n".join(leaks),
         echoes="\n".join(f'echo "RES {o} $&v(out_{o})"' for o in outs)))
-    p = _ngspice(deck, run_dir)
+    p = ngspice.run(run_dir, deck.name)
     res = dict(l.split()[1:3] for l in p.stdout.splitlines() if l.startswith("RES") and len(l.split()) >= 3)
     if "isup" not in res or p.failure():
-        return Result(spec.name, corner, "DC", 1, 0, False, None,
-                      p.failure() or p.missing("no supply current measured"))
+        return Result(spec.name, corner, "DC", 1, 0, False, None, p.reason("no supply current measured"))
     fails, swing = [], None
     for o, w in zip(outs, want):
         v = float(res[o])

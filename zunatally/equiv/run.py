@@ -10,7 +10,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from .. import build, library, pex, rules, runs
+from .. import library, pex, rules, runs
+from ..build import cell_gds  # noqa: F401  (benches import it from here)
 from . import bench, report
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -20,16 +21,6 @@ REPORT = ROOT / "reports" / "extracted.md"
 def out_dir():
     """The bench's run folder (build/equiv unless ZT_RUN_ROOT, zunatally.runs)."""
     return runs.folder("equiv")
-
-
-def cell_gds(name):
-    """Fresh GDS of the cell under build/gds (only rewritten when it changes)."""
-    out = runs.shared("gds")
-    out.mkdir(parents=True, exist_ok=True)
-    _, ly, _ = build.build_cell(name)
-    g = out / f"{name}.gds"
-    build.write_if_changed(ly, g)
-    return g
 
 
 def load_netlist(r, tool=None, mode=None):

@@ -22,7 +22,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import build, library, pex, rules, runs
+from .. import library, pex, rules, runs
+from ..build import cell_gds
 from . import config, deck, keeper, netlist, report, session, spacing, states
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -61,15 +62,6 @@ class Result:
 def out_dir():
     """The bench's run folder (build/qcrit unless ZT_RUN_ROOT, zunatally.runs)."""
     return runs.folder("qcrit")
-
-
-def cell_gds(name):
-    out = runs.shared("gds")
-    out.mkdir(parents=True, exist_ok=True)
-    _, ly, _ = build.build_cell(name)
-    g = out / f"{name}.gds"
-    build.write_if_changed(ly, g)
-    return g
 
 
 def netlist_of(name, bench):

@@ -54,8 +54,9 @@ def run(circuits, bench, corner, cdef, load, run_dir, cpus=None, progress=None):
 
     res = ngspice.run(deck_path.parent, deck_path.name, cpus=cpus, on_line=on_line)
     wall = time.time() - t0
-    if res.failure():
-        raise SessionError(res.failure())
+    bad = res.failure()
+    if bad:
+        raise SessionError(bad)
     return parse(res.stdout, circuits, res.log, res.returncode, res.stderr), wall
 
 

@@ -178,7 +178,7 @@ def simulate(text, run_dir, vdd, swing_tol):
         except ValueError:
             vals.append(None)
     if len(vals) != 11 or any(v is None for v in vals):
-        return Point(False, p.failure() or p.missing("measurement missing"))
+        return Point(False, p.reason("measurement missing"))
     ts0, ts1, ts2, qn1, qp2, qck, qckp, s1lo, s2hi, s1hi, s2lo = vals
     lo, hi = swing_tol * vdd, (1 - swing_tol) * vdd
     bad = [f"{n}={v:.3f} V" for n, v, good in (("s1 precharged", s1hi, s1hi >= hi), ("s2 predischarged", s2lo, s2lo <= lo),

@@ -90,6 +90,6 @@ echo "RES q $&qgn $&qgp $&qjn $&qjp"
         idn, idp = (abs(float(x)) for x in res["isat"])
         qgn, qgp, qjn, qjp = (abs(float(x)) for x in res["q"])
     except (KeyError, ValueError):
-        raise DeviceError(p.failure() or p.missing("ngspice gave no device values"))
+        raise DeviceError(p.reason("ngspice gave no device values"))
     return {"isat_n": idn, "isat_p": idp, "cg_n": qgn / vdd, "cg_p": qgp / vdd,
             "cj_n": qjn / vdd / (wn * 1e6), "cj_p": qjp / vdd / (wp * 1e6)}
