@@ -114,3 +114,21 @@ def test_find_python_by_version():
     assert v == "True"
     r = subprocess.run(["tools/find-python", "3.98", "3.99"], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 1 and r.stderr.strip().count("\n") == 0 and "3.98" in r.stderr
+
+
+def test_find_python_range_limits(tmp_path):
+    """The version range MIN..MAX on both sides: with only one interpreter on PATH (a
+    python3.X of this machine), MIN = X and MAX = X pass, MIN = X+1 and MAX = X-1 fail."""
+    exe = subprocess.run(["tools/find-python", "3.12"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    x = int(subprocess.run([exe, "-c", "import sys; print(sys.version_info[1])"],
+                           capture_output=True, text=True).stdout)
+    only = tmp_path / "bin"
+    only.mkdir()
+    (only / f"python3.{x}").symlink_to(exe)
+    env = {**os.environ, "PATH": str(only)}
+    find = lambda *a: subprocess.run(["/bin/sh", "tools/find-python", *a], cwd=ROOT, env=env,
+                                     capture_output=True, text=True).returncode
+    assert find(f"3.{x}", f"3.{x}") == 0
+    assert find(f"3.{x - 1}", f"3.{x}") == 0
+    assert find(f"3.{x + 1}") == 1
+    assert find(f"3.{x - 2}", f"3.{x - 1}") == 1
